@@ -1,0 +1,24 @@
+* UNABAND ac bench: small-signal current gain Iout/Iin of the whole filter at all 8 TUNE codes
+* (alterparam, one run, one mismatch sample). Writes ac.dat (frequency, code, Re H, Im H) for
+* unaband/measure.py, which prints f0_code<N>_khz, q and h0 once per code, f0_tune3_khz and
+* tune_ratio, and refuses the whole run unless all 8 codes are measured in order.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include cells/unaband.sp
+.param vdd=1.8 tune=0
+IIN 0 in dc 0 ac 1
+.include benches/fixture.sp
+.control
+set wr_vecnames
+set wr_singlescale
+set appendwrite
+shell rm -f ac.dat
+foreach code 0 1 2 3 4 5 6 7
+  alterparam tune=$code
+  reset
+  ac dec 100 10k 10meg
+  let code = real(frequency)*0 + $code
+  let h = i(vamm)
+  wrdata ac.dat code real(h) imag(h)
+end
+.endc
+.end
