@@ -7,6 +7,7 @@
 .param vdd=1.8 tune=0
 IIN 0 in dc 0 ac 1
 .include benches/fixture.sp
+XDUT vdd 0 vmid in out tune0 tune1 tune2 unaband
 .control
 set wr_vecnames
 set wr_singlescale

@@ -11,6 +11,7 @@
 .option reltol=1e-5
 IIN 0 in dc 0 ac 1 sin(0 {iamp} {fsig})
 .include benches/fixture.sp
+XDUT vdd 0 vmid in out tune0 tune1 tune2 unaband
 .control
 set wr_vecnames
 set wr_singlescale

@@ -1,0 +1,19 @@
+* UNABAND idd bench: supply current at TUNE={tune} from a transient (VDD ramps from 0 V in 10 us,
+* so no operating point is trusted), averaged over 200..300 us, after the bias has settled (the
+* startup bench shows it within 5 % by 100 us). The output current into the fixture's diode
+* comes from VDD and is counted; VMID and the TUNE levels are controlled sources that draw nothing
+* from VDD.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include cells/unaband.sp
+.param vdd=1.8 tune=7 ramp=1
+IIN 0 in dc 0
+.include benches/fixture.sp
+XDUT vdd 0 vmid in out tune0 tune1 tune2 unaband
+.control
+save vdd#branch
+tran 0.2u 300u 0 1u
+meas tran iavg avg vdd#branch from=200u to=300u
+let idd_ua = -iavg*1e6
+echo "idd_ua = $&idd_ua"
+.endc
+.end

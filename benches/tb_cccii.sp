@@ -1,0 +1,60 @@
+* UNABAND block bench tb_cccii: one conveyor (unaband_cccii) at each TUNE code's current
+* I0 = 0.25 uA x (7 + 3 code)/7 from an ideal source into IB. Y is held at VMID = {vdd}/2, X is
+* fed by an AC test current (DC 0), Z is held at 0.6 V by a 0 V ammeter (the buffer's ZIN sits
+* at 0.4..1.1 V over corners). At each code it prints:
+*   rx_kohm_code<N>   RX = vX/iX at 10 kHz, Y at AC ground
+*   rxvt_code<N>      RX*Id/VT: 1 for an ideal weak-inversion follower (gms = Id/VT)
+*   beta_code<N>      vX/vY at 10 kHz, X unloaded (the follower's gate-to-source gain)
+*   gzx_code<N>       iZ/iX at 10 kHz, currents into the pins (CCCII-: ideally -1)
+*   idc_code<N>       DC current that Z sinks, over I0 (ideally 1)
+*   lagd_deg_code<N>, lage_deg_code<N>   phase lag of the mirror nodes D and E at the code's
+*                     typical f0 = 100 kHz x (7 + 3 code)/7 (UNABAND architecture, section 4)
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include cells/unaband_cccii.sp
+.param vdd=1.8 tune=0
+.param i0={0.25u*(7 + 3*tune)/7} f0={100k*(7 + 3*tune)/7} yac=0 xac=1
+VDD vdd 0 {vdd}
+VY y 0 dc {vdd/2} ac {yac}
+IX 0 x dc 0 ac {xac}
+VZ z 0 0.6
+IB vdd ib {i0}
+XDUT vdd 0 y x z ib unaband_cccii
+* the thermal voltage as a node, for RX*Id/VT
+BVT vt 0 v=1.380649e-23*(temper + 273.15)/1.602176634e-19
+RVT vt 0 1
+.control
+foreach code 0 1 2 3 4 5 6 7
+  alterparam tune=$code
+  alterparam yac=0
+  alterparam xac=1
+  reset
+  op
+  let i0v = 0.25e-6*(7 + 3*$code)/7
+  let idc = -i(vz)/i0v
+  let idvt = @m.xdut.xmx.msky130_fd_pr__nfet_01v8[id]/v(vt)
+  echo "idc_code$code = $&idc"
+  set idvts = $&idvt
+  ac lin 1 10k 10k
+  let rx = real(v(x))
+  let rxk = rx/1e3
+  let rxvt = rx*$idvts
+  let gzx = -real(i(vz))
+  echo "rx_kohm_code$code = $&rxk"
+  echo "rxvt_code$code = $&rxvt"
+  echo "gzx_code$code = $&gzx"
+  let f0 = 100e3*(7 + 3*$code)/7
+  set f0s = $&f0
+  ac lin 1 $f0s $f0s
+  let lagd = -180/pi*(cph(v(xdut.d)) - cph(v(x)))
+  let lage = -180/pi*(cph(v(xdut.e)) - cph(v(xdut.d))) + 180
+  echo "lagd_deg_code$code = $&lagd"
+  echo "lage_deg_code$code = $&lage"
+  alterparam yac=1
+  alterparam xac=0
+  reset
+  ac lin 1 10k 10k
+  let beta = real(v(x))
+  echo "beta_code$code = $&beta"
+end
+.endc
+.end
