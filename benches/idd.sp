@@ -5,9 +5,11 @@
 * from VDD.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/unaband.sp
-.param vdd=1.8 tune=7 ramp=1
+.param vdd=1.8 tune=7
 IIN 0 in dc 0
 .include benches/fixture.sp
+* after the fixture, whose default ramp=0 would otherwise win (the last .param wins)
+.param ramp=1
 XDUT vdd 0 vmid in out tune0 tune1 tune2 unaband
 .control
 save vdd#branch

@@ -7,9 +7,11 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/unaband_core.sp
 .include cells/unaband_bias.sp
-.param vdd=1.8 tune=0 ramp=1
+.param vdd=1.8 tune=0
 IIN 0 in dc 0
 .include benches/fixture.sp
+* after the fixture, whose default ramp=0 would otherwise win (the last .param wins)
+.param ramp=1
 XBIAS vdd 0 tune0 tune1 tune2 b1 b2 b3 unaband_bias
 VIB1 b1 ib1 0
 VIB2 b2 ib2 0

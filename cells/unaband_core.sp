@@ -20,7 +20,10 @@ XBUF VDD VSS ZIN NC OUT IB3 unaband_buffer
 XMZP ZR ZR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; W/L 1: moves into moderate inversion with code as the loop mirrors do, so the lead tracks their lag
 XMZN ZR IB3 VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=16 as=1.624 ad=1.624 ps=11.78 pd=11.78 ; k = 0.7: W 0.7 x 8 of the buffer's IB diode
 * C1 and C2 from one array of cap_mim_m3_1 units, 23.2 um x 23.2 um (1.09 pF each at 2 fF/um2):
-* C1 = 2 units, C2 = 50 units, so C2/C1 = 25 (Q = 2.5). Top plate first.
+* C1 = 2 units, C2 = 50 units, so C2/C1 = 25 (Q = 2.5). Top plate first. The unit is smaller than
+* the plan's 1.5 pF because RX = 1.23 VT/I0 here (unaband_cccii), and the bias's R = 265 kOhm:
+* sqrt(C1 C2) = 12.4 pF puts f0 at TUNE=3 on 243 kHz at tt (ac run), near the geometric centre of
+* the specification's 140-360 kHz.
 XC1A NC VSS sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2 ; C1, unit 1 of 2
 XC1B NC ZR sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2 ; C1, unit 2 of 2: bottom plate on the zero's diode
 XC2 IN VSS sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2 m=50 mult=50 ; C2, 50 units (m copies them; mult sizes their one mismatch draw to the 50-unit area)

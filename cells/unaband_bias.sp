@@ -1,0 +1,89 @@
+* unaband_bias: UNABAND bias - weak-inversion beta multiplier with start-up, TUNE<2:0> mirror,
+* three matched I0 outputs.
+*
+* Ports: VDD VSS supply (1.62-1.98 V); TUNE0..TUNE2 0/VDD logic inputs (weights 3, 6, 12 units);
+*        IB1 IB2 IB3 each SOURCES I0 from a pfet into the cell's nfet diode (pin at 0.4-0.9 V).
+*
+* Beta multiplier: M1 (7 units, diode) and M2 (K = 8 times M1) on one gate NB, R (res_high_po) under
+* M2, bulks at VSS; M3/M4 force equal currents. In weak inversion, with the bulk at VSS,
+*   Iref = (n_s/n_b) * VT * ln K / R
+* n_s = subthreshold swing factor, n_b = body-effect factor; in this kit's nfet_01v8 n_s/n_b is
+* about 1.27 (not 1), so R is 265 kOhm for Iref = 0.25 uA at 27 C (UNABAND bias cell design
+* notes, section Equations).
+* TUNE mirror: NB drives units of Iref/7: base 7 units plus 3, 6 and 12 switched units, summed into
+* the pfet diode P0:  I0(code) = Iref * (7 + 3*code) / 7  = 0.250 ... 1.000 uA at codes 0..7.
+* P1..P3 copy I0 to IB1..IB3.
+* Units of the nfet mirror: W/L = 9/8 each, identical everywhere (M1, M2, base, bits, replicas),
+* so the code ratio and I0(0)/Iref are set by unit counts alone. A group of units is one instance
+* with m = mult = count (its mismatch drawn for the group's whole area); groups that must
+* mismatch independently (M1, base, each bit, P0..P3) are separate instances.
+* Drain voltages: the switches double as cascodes whose gate high level is VC = V(NB) + Vgs(switch
+* unit), so every unit drain sits at about V(NB), the same VDS as the diode M1; M2 has the same
+* cascode. Where PI is below that (ss, -40 C, 1.62 V) the switch simply sits in triode.
+* pfets on DC gates are W/L = 143/3.5 (500 um^2): in this kit's L = 2-4 um bin they give 0.5 %
+* output-current change for a pin swing of 0.4-0.9 V, against 2-4.5 % at L = 6-20 um.
+*
+* Supply current of the cell itself, outputs excluded: M3 + M4 (2 Iref) + VC branch (Iref/7)
+* + P0 (I0) + start-up detector (pA at tt, 14 nA at ff 85 C 1.98 V): 1.11 uA at tt TUNE=3
+* (tb_bias idd_self_ua), 1.54 uA at tt TUNE=7 (UNABAND bias cell design notes, section Results).
+*
+* Every transistor: W and L in um; as/ad = 0.29 um x W, ps/pd = 2 (W + 0.29) um per finger.
+
+.subckt unaband_bias VDD VSS TUNE0 TUNE1 TUNE2 IB1 IB2 IB3
+
+*** beta multiplier
+XM1 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=8 m=7 mult=7 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; 7 units = 504 um^2 for matching; W/L 7.9: weak inversion (41-43 mV per e-fold up to 1 uA), which the ln K law needs
+XM2 NK NB RS VSS sky130_fd_pr__nfet_01v8 w=9 l=8 m=56 mult=56 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; K = 8: 56 units, same unit as M1 so K is a count
+XC2 PB VC NK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=56 mult=56 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; cascode at switch-unit density: holds M2's drain near V(NB) = VDS of M1, so K does not move with VDD
+XM3 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=143 l=3.5 ad=41.5 as=41.5 pd=286.6 ps=286.6 ; pfet diode of the 1:1 loop mirror; 500 um^2, L in the 2-4 um bin for output resistance; Vsg 1.02 V at ss -40 C
+XM4 NB PB VDD VDD sky130_fd_pr__pfet_01v8 w=143 l=3.5 ad=41.5 as=41.5 pd=286.6 ps=286.6 ; copy of M3 into M1; a 1 % M3/M4 error moves Iref 0.5 % (inside ln K)
+* R = 5 x 53 kOhm = 265 kOhm at 27 C (258 k at -40 C, 274 k at 85 C, tt): 0.69 um wide (a kit width),
+* 111.5 um (162 squares) per segment; its mismatch is common to all three outputs
+XR1 RS R1 VSS sky130_fd_pr__res_high_po w=0.69 l=111.5
+XR2 R1 R2 VSS sky130_fd_pr__res_high_po w=0.69 l=111.5
+XR3 R2 R3 VSS sky130_fd_pr__res_high_po w=0.69 l=111.5
+XR4 R3 R4 VSS sky130_fd_pr__res_high_po w=0.69 l=111.5
+XR5 R4 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=111.5
+
+*** cascode level VC = V(NB) + Vgs(switch unit), from a replica branch at unit density (Iref/7)
+XVC VC PB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=3.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; M3 / 7.15: sources Iref/7 = one unit's current; keeps 0.39 V VSD at ss -40 C
+XRS VC VC VR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; replica of one switch unit, diode
+XRU VR VR VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=8 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; replica of one mirror unit, diode: V(VR) = V(NB)
+
+*** start-up: ST goes high only while VC is low (no bias), and the kicker then pulls PB down
+XS1A SA VC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; detector pull-up, 3 in series (L = 45 um): full on at VC = 0, 14 nA at ff 85 C 1.98 V when running; L = 15 because W/L = 0.42/20 stops the ss model at -40 C (Pclm < 0)
+XS1B SB VC SA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; second of the series pull-up
+XS1C ST VC SB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; third of the series pull-up
+XS2 ST NB VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=8 m=2 mult=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; detector pull-down, 2 units: sinks 2 Iref/7 (95 nA at ff 85 C), 6.8x the pull-up, so ST sits at 5 mV or less when running
+XS3 PB ST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; kicker: with ST high it sinks up to 13-19 uA from PB, and releases 1-6 us after the ramp ends; at ST = 5 mV it leaks 1.5 pA = 5e-6 Iref
+
+*** TUNE mirror: units (gate NB) with switch-cascodes into the summing node PI
+XB0 DB NB VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=8 m=7 mult=7 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; base, 7 units = Iref; 504 um^2 like M1
+XT0 DT0 NB VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=8 m=3 mult=3 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; TUNE0 bit, 3 units
+XT1 DT1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=8 m=6 mult=6 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; TUNE1 bit, 6 units
+XT2 DT2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=8 m=12 mult=12 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; TUNE2 bit, 12 units
+XWB PI VC DB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=7 mult=7 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; always-on switch-cascode of the base: 1 switch unit per mirror unit (equal density, equal drain level)
+XW0 PI G0 DT0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=3 mult=3 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; TUNE0 switch-cascode; L = 2 keeps the off leakage of the largest (XW2) at 38 pA at ff_hot
+XW1 PI G1 DT1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=6 mult=6 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; TUNE1 switch-cascode
+XW2 PI G2 DT2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=12 mult=12 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; TUNE2 switch-cascode
+* switch drivers: TUNEk -> GkB (0/VDD) -> Gk (0/VC); no static current at logic levels
+XI0N G0B TUNE0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; input inverter, minimum width; L = 0.5 for low leakage
+XI0P G0B TUNE0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; input inverter pfet, 2x width for balance
+XJ0N G0 G0B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; driver of XW0's gate (a few fF)
+XJ0P G0 G0B VC VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; driver pfet sourced from VC: the switch's high level is the cascode level
+XI1N G1B TUNE1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; input inverter
+XI1P G1B TUNE1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; input inverter pfet
+XJ1N G1 G1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; driver of XW1's gate
+XJ1P G1 G1B VC VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; driver pfet sourced from VC
+XI2N G2B TUNE2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; input inverter
+XI2P G2B TUNE2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; input inverter pfet
+XJ2N G2 G2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; driver of XW2's gate
+XJ2P G2 G2B VC VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; driver pfet sourced from VC
+
+*** I0 reference (one branch) and its three copies
+XP0 PI PI VDD VDD sky130_fd_pr__pfet_01v8 w=143 l=3.5 ad=41.5 as=41.5 pd=286.6 ps=286.6 ; I0 reference diode; 500 um^2; Vsg 1.09 V at ss -40 C TUNE=7 leaves 0.53 V for switch and unit
+XP1 IB1 PI VDD VDD sky130_fd_pr__pfet_01v8 w=143 l=3.5 ad=41.5 as=41.5 pd=286.6 ps=286.6 ; IB1 copy, 500 um^2: sigma(I)/I about 0.5-0.6 % (30-sample spread); separate instance
+XP2 IB2 PI VDD VDD sky130_fd_pr__pfet_01v8 w=143 l=3.5 ad=41.5 as=41.5 pd=286.6 ps=286.6 ; IB2 copy, as IB1
+XP3 IB3 PI VDD VDD sky130_fd_pr__pfet_01v8 w=143 l=3.5 ad=41.5 as=41.5 pd=286.6 ps=286.6 ; IB3 copy, as IB1
+
+.ends unaband_bias

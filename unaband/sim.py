@@ -1,0 +1,136 @@
+"""Run UNABAND's system benches in plain ngspice at one condition and print the five figures.
+
+    python3 -m unaband.sim --corner ss --temp -40 --vdd 1.62 --tune 7 [--out build/sim]
+
+Each bench deck in benches/ is copied into its own run folder with its kit line replaced by the
+chosen corner's model files, and with the condition's .temp and .params after the deck's own
+defaults (the last .param wins in ngspice). The corner's resistors and capacitors follow the
+specification's check: ss runs with high R and C, ff with low R and C, tt, sf and fs nominal.
+unaband.measure reads each run folder, as in sign-off. Any failed run or refused measurement
+exits non-zero; no figure is made up.
+
+Printed: f0 (kHz), Q and H0 at the chosen code (from the ac bench, which sweeps all 8 codes),
+THD (%) of a 20 nA-peak input at f0, supply current (uA) and, for information, the output
+noise over f0/2..2 f0 (nA rms).
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
+CORNERS = {"tt": "nom", "ss": "high", "ff": "low", "sf": "nom", "fs": "nom"}
+BENCHES = ("ac", "thd", "idd", "noise")
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+setcs sourcepath = ( $sourcepath '{root}' )
+"""
+
+
+def header(corner, temp, vdd, tune):
+    rc = CORNERS[corner]
+    rescap = "typical" if rc == "nom" else rc
+    lines = [f"* corner {corner} (R and C {rc}), {temp} C, {vdd} V, TUNE={tune}"]
+    lines += [f".param {p}" for p in ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1",
+                                      "process_mc_factor=1", "mismatch_factor=1")]
+    inc = [f"continuous/parameters_fet_{corner}.spice", f"continuous/parameters_res_{rc}.spice",
+           f"continuous/parameters_cap_{rc}.spice"]
+    inc += [f"continuous/models_{m}.spice"
+            for m in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    inc += [f"corners/{corner}.spice", f"corners/{corner}/specialized_cells.spice",
+            f"rescap/res_{rescap}__cap_{rescap}.spice",
+            f"rescap/res_{rescap}__cap_{rescap}__lin.spice"]
+    lines += [f".include {os.path.join(KIT, f)}" for f in inc]
+    return "\n".join(lines) + "\n"
+
+
+def make_deck(bench, corner, temp, vdd, tune):
+    src = open(os.path.join(ROOT, "benches", bench + ".sp")).read().splitlines()
+    out, placed = [], False
+    for line in src:
+        if re.match(r"^\.lib\s", line, re.I):
+            out.append(header(corner, temp, vdd, tune).rstrip("\n"))
+            continue
+        if re.match(r"^\.control\b", line, re.I) and not placed:
+            out.append(f".temp {temp}")
+            out.append(f".param vdd={vdd} tune={tune}")
+            placed = True
+        out.append(line)
+    if not placed:
+        raise SystemExit(f"sim: benches/{bench}.sp has no .control block")
+    return "\n".join(out) + "\n"
+
+
+def run(bench, args, base):
+    d = os.path.join(base, bench)
+    os.makedirs(d, exist_ok=True)
+    for f in os.listdir(d):
+        os.remove(os.path.join(d, f))
+    with open(os.path.join(d, "run.sp"), "w") as fh:
+        fh.write(make_deck(bench, args.corner, args.temp, args.vdd, args.tune))
+    with open(os.path.join(d, ".spiceinit"), "w") as fh:
+        fh.write(SPICEINIT.format(root=ROOT))
+    with open(os.path.join(d, "run.log"), "w") as log:
+        r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=d, stdout=log,
+                           stderr=subprocess.STDOUT)
+    text = open(os.path.join(d, "run.log")).read()
+    errors = [ln for ln in text.splitlines() if re.search(r"\berror\b", ln, re.I)]
+    if r.returncode != 0 or errors:
+        raise RuntimeError(f"{bench}: ngspice failed ({errors[:2] or 'exit %d' % r.returncode});"
+                           f" see {d}/run.log")
+    figs = dict(re.findall(r"^(\w+) = (\S+)$", text, re.M))
+    if bench != "idd":
+        m = subprocess.run([sys.executable, "-m", "unaband.measure", bench, d], cwd=ROOT,
+                           capture_output=True, text=True)
+        if m.returncode != 0:
+            raise RuntimeError(f"{bench}: {m.stderr.strip()}")
+        figs["lines"] = m.stdout.splitlines()
+    return figs
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    ap.add_argument("--temp", default="27")
+    ap.add_argument("--vdd", default="1.8")
+    ap.add_argument("--tune", default="3", choices=[str(c) for c in range(8)])
+    ap.add_argument("--out", default=os.path.join(ROOT, "build", "sim"))
+    args = ap.parse_args(argv)
+    float(args.temp), float(args.vdd)
+    base = os.path.join(args.out, f"{args.corner}_{args.temp}C_{args.vdd}V_tune{args.tune}")
+    with ThreadPoolExecutor(max_workers=len(BENCHES)) as pool:
+        futures = {b: pool.submit(run, b, args, base) for b in BENCHES}
+        try:
+            res = {b: f.result() for b, f in futures.items()}
+        except RuntimeError as e:
+            print(f"sim: {e}", file=sys.stderr)
+            return 1
+    tune = int(args.tune)
+    ac = res["ac"]["lines"]
+    f0 = [ln for ln in ac if ln.startswith(f"f0_code{tune}_khz = ")]
+    qs = [ln.split(" = ")[1] for ln in ac if ln.startswith("q = ")]
+    hs = [ln.split(" = ")[1] for ln in ac if ln.startswith("h0 = ")]
+    thd = [ln for ln in res["thd"]["lines"] if ln.startswith("thd_pct = ")]
+    noise = [ln for ln in res["noise"]["lines"] if ln.startswith("out_noise_na = ")]
+    if not (f0 and len(qs) == 8 and len(hs) == 8 and thd and noise and "idd_ua" in res["idd"]):
+        print("sim: a figure is missing from the runs in " + base, file=sys.stderr)
+        return 1
+    print(f"# UNABAND at {args.corner}, {args.temp} C, {args.vdd} V, TUNE={tune}; runs in {base}")
+    print(f"f0_khz = {f0[0].split(' = ')[1]}")
+    print(f"q = {qs[tune]}")
+    print(f"h0 = {hs[tune]}")
+    print(thd[0])
+    print(f"idd_ua = {res['idd']['idd_ua']}")
+    print(noise[0])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

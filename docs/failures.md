@@ -1,0 +1,110 @@
+# UNABAND design failures
+
+Each design failure met on the way: what failed, its cause, its fix. Runs are `signoff sim
+signoff/unaband.toml BENCH --corner C` (schematic netlists) unless named otherwise; early core
+runs were plain ngspice decks with ideal I0 sources, in a scratch folder that is not committed.
+
+## Core (conveyors, buffer, core)
+
+### f0 22 % below the plan's value
+- Failed: the first core, with the plan's 1.47 pF units (C1 = 2, C2 = 50), gave f0 = 77.5 kHz at
+  TUNE=0, tt, ideal I0 = 0.25 uA, against about 96 kHz predicted from the DC currents.
+- Cause: in this kit's nfet_01v8 the follower's source transconductance is gms = 0.82 Id/VT, not
+  Id/VT (BSIM4's subthreshold slope and its body effect do not agree as EKV's do), so
+  RX = 1.23 VT/Id. Q and H0 keep their values (both conveyors carry the factor); f0 does not.
+- Fix: units of 23.2 um x 23.2 um (1.09 pF), which put f0 at TUNE=3 on 243 kHz at tt with the
+  bias (`ac` run). `tb_cccii` prints RX*Id/VT at every code (`rxvt`, 1.24-1.29 at tt).
+
+### Q and H0 high from the loop's excess phase (design review, DR-2)
+- Failed: Q 2.8-3.2 and H0 0.62-0.68 at tt over the codes (ideal I0), the output's phase at the
+  peak 8-11 degrees short of 180.
+- Cause: the loop nodes D2, E2 and ZIN lag by about 0.1 rad in all (ZIN, with three pfet gates,
+  about half); a lagging inductor is a negative conductance across the tank.
+- First fix, withdrawn: a loss follower (a follower like MX2 at IN with its own sink, 0.2-0.42 of
+  I0) to add the conductance back. It centred Q and H0, but its current follows Id2, so the loop
+  mirrors' mismatch reached Id1 with a gain of 1.42: at ss_cold with 30 samples Q fell to 1.66
+  (`ac --corner ss_cold`, samples; a scratch operating-point bench showed sigma(Id1) 14 % against
+  sigma(Id2) 7.6 %).
+- Fix: a lead zero that tracks I0 (the plan's alternative): one of C1's two units on a pfet
+  diode fed 0.7 I0. Its W/L of 1 lets it follow the mirrors into moderate inversion at the high
+  codes, so Q and H0 stay flat over the codes (2.46-2.48 and 0.49-0.50 at tt).
+
+### A cascode under mirror b starved it and switched conveyor 1 off
+- Failed: an nfet cascode on mirror b's output, gate on the IB diode, to hold its VDS. With a
+  4/0.5 um cascode a*b fell to 0.57 at tt and Id1 to zero at every corner but ff_hot (the loop
+  then sets Id2 = I3/(a b c') above Is1 + Is2), leaving no bandpass peak; at ff_hot Q read
+  0.57-1.08. With a 20/0.5 um cascode a*b read 0.86-0.95 and Q 2.03-2.56: a wider spread than
+  without it.
+- Cause: IB's VGS less the cascode's left mirror b's output 0.07-0.14 V, in triode.
+- Fix: the cascode was removed; mirror b became 2/8 um (moderate inversion: matching without a
+  large node capacitance). It is the failure mode of the second review's case 1: a*b*c' well below
+  I3/Is leaves conveyor 1 without current.
+
+### Q spread over corners from mirror b's output voltage
+- Failed (still partly open): a*b reads 0.99 at ss_cold and 1.07 at ff_hot, because conveyor 2's
+  Z sits at ZIN = VDD - VSG (0.49 V at ss_cold, 1.10 V at ff_hot) while mirror b's diode sits at
+  its VGS (about 0.6 V); Q then reads 2.35 at ss_cold, 2.47 at tt and 2.62 at ff_hot.
+- Cause: the output conductance of the short nfet mirror, and VDD - VSG moving with the corner.
+- Fix: longer b (8 um) and c' set from the measured DC ratios; the remaining spread leaves Q at
+  2.18-2.83 with 30 samples at each corner, inside 1.8-3.2.
+
+### THD misses at every corner (design review, DR-1): first cut, no attempt yet
+- Failed: `thd` at TUNE=0 gives 3.63 % at tt, 5.09 % at ss_cold, 2.72 % at ff_hot, against 2 %;
+  almost all HD2, which halves at half amplitude.
+- Cause: the single-ended conveyor's exponential, THD about 0.2 Q Iin/I0, as DR-1 computed
+  (3.7, 5.3, 2.8 %).
+- Fix: not yet; the row is pending. The next issue's first attempt is the pseudo-differential core.
+
+## Benches
+
+### The start-up and supply-current benches did not ramp VDD
+- Failed: `startup` and `idd` set `.param ramp=1` before including the fixture, whose default
+  `ramp=0` came later and won (ngspice keeps the last .param), so VDD stood at its full value from
+  t = 0 and the operating point was trusted.
+- Cause: the order of .param lines. Found by the bias cell's designer in a copy of the deck.
+- Fix: both benches set `ramp=1` after the include; startup.dat now starts from 0 A.
+
+## Bias (unaband_bias, tb_bias)
+
+### The slope factor did not cancel: Iref 28 % high
+- Failed: first cut with R = 216 kΩ (VT·ln 8 / 0.25 uA) gave Iref = 0.319 uA at tt 27 C.
+- Cause: the kit's nfet_01v8 has a subthreshold swing factor n_s = 1.60 but a body-effect factor
+  n_b = 1.27, so M2's source settles at (n_s/n_b)·VT·ln K, not VT·ln K.
+- Fix: R = 265 kΩ (5 × 111.5 um of 0.69 um res_high_po); Iref = 0.250 uA at tt. The same ratio
+  enters the conveyor's RX = 1/gms (told the lead).
+
+### Long channels did not give output resistance
+- Failed: I0 came out 4.4 % above 16/7·Iref at tt (nfet units, L = 8 um, at VDS 0.75 V against
+  M1's 0.45 V), and pfet copies of W/L 50/10 moved 2.3–4.5 % for a pin swing of 0.4–0.9 V.
+  L = 16 (nfet) and 20 um (pfet) were no better.
+- Cause: in the kit's model the output conductance of these devices is set by the bin, not by L;
+  the L = 2–4 um pfet bin is about 5 times better than L ≥ 4 um.
+- Fix: pfets on DC gates at W/L 143/3.5 (0.5 % over 0.4–0.9 V); the TUNE switches became cascodes
+  whose high level VC holds every unit drain at V(NB), and M2 got the same cascode.
+
+### pfet W/L = 0.42/20 stops the ss model at -40 C
+- Failed: ngspice fatal "Pclm = -0.00102 is not positive" at ss, -40 C, in the start-up detector.
+- Cause: the model bin for W = 0.42 um, L = 20 um at ss, cold.
+- Fix: L = 15 um (three in series); checked W/L 0.42/15 at tt, ss -40 C and ff 85 C.
+
+### First start-up detector stayed on at ff, 85 C, 1.98 V
+- Failed: its pull-up (pfet, gate at NB) carried 0.12 uA and beat the 2-unit pull-down; the kicker
+  then sank 0.1 uA from PB and moved Iref.
+- Cause: the pull-up's Vsg = VDD − V(NB) reaches 1.6 V at ff, hot, high supply.
+- Fix: pull-up gate on VC (0 V without bias current, 0.96–1.23 V running): 14 nA at ff_hot, ST at
+  5 mV, kicker leakage 1.5 pA.
+
+### Bench: the trapezoidal rule drifted the outputs
+- Failed: at ss, -40 C, 1.62 V the outputs fell 2.3 % between 110 us and 1 ms with every bias node
+  still (0.486 uA at 1 ms against 0.472 uA from the operating point): a false start-up error.
+- Cause: integration error of the trapezoidal rule at the default reltol (1e-3) on sub-uA currents.
+- Fix: `.options method=gear reltol=1e-4` in tb_bias; the 1 ms value then equals the operating point
+  within 0.01 %.
+
+### Bench: '>' inside an ngspice 'let' redirects output
+- Failed: a check `let inrange = (emin > 0.5*inom) * ...` wrote an empty file named `0.5*inom)` into
+  the working folder and read false, so a working bias printed errors only.
+- Cause: ngspice's command parser takes `>` in `let` as output redirection; an `if` whose condition
+  cannot be evaluated takes its else branch.
+- Fix: `gt`/`lt` inside `let`; every check written so that figures print only in its true branch.
+  The stray file was removed.
