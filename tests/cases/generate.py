@@ -273,10 +273,12 @@ def thd_files(p, hd2_half_factor=0.5, fund_scale=(1.0, 1.0), time_glitch=False, 
             i = len(ts) // 2
             ts[i], ts[i + 1] = ts[i + 1], ts[i]
         texts[fname] = table_block(["time", "i(vout)"], [ts, xs])
+    # math.fsum: exactly rounded on every Python (sum() became compensated in 3.12), so the
+    # committed expected.txt is the same whichever Python regenerates it
     texts["thd_meta.txt"] = meta_text([("f0_hz", f0), ("amp_a", AMP), ("h0", p["h0"]), ("t_start", t_start)])
-    thd = 100 * math.sqrt(sum(h * h for h in hd_full))
+    thd = 100 * math.sqrt(math.fsum(h * h for h in hd_full))
     exp = [("thd_pct", thd), ("hd2_pct", 100 * hd_full[0]), ("hd3_pct", 100 * hd_full[1]),
-           ("thd_half_pct", 100 * math.sqrt(sum(h * h for h in hd_half))),
+           ("thd_half_pct", 100 * math.sqrt(math.fsum(h * h for h in hd_half))),
            ("fund_na", p["gain"] * AMP * 1e9)]
     return texts, exp
 
