@@ -60,16 +60,10 @@ def q9(a):
 
 
 def bandpass(f, f0, q, h0, sign=1.0, extra=None):
-    """Vectorised copy of generate.bandpass (checked against it in test_bandpass_copy)."""
-    s = 2j * np.pi * np.asarray(f, dtype=float)
-    w0 = 2 * np.pi * f0
-    h = sign * h0 * (s * w0 / q) / (s * s + s * w0 / q + w0 * w0)
-    if extra == "pole":
-        h = h / (1 + s / (2 * np.pi * 20 * f0))
-    elif extra == "realistic":
-        h = h / ((1 + s / (2 * np.pi * 10 * f0)) * (1 + s / (2 * np.pi * 15 * f0)))
-        h = h * (1 + s / (2 * np.pi * 6 * f0)) * s / (s + 2 * np.pi * f0 / 8)
-    return h
+    """generate.bandpass (the cases' own reference) on an array of frequencies."""
+    f = np.asarray(f, dtype=float)
+    return np.array(G.bandpass([float(x) for x in f.ravel()], f0, q, h0, sign, extra),
+                    dtype=complex).reshape(f.shape)
 
 
 def rel(a, b):
@@ -208,13 +202,6 @@ def test_format_value():
 
 # ------------------------------------------------------------------------------------------
 # ac on arrays
-
-def test_bandpass_copy():
-    f = G.log_grid(1e3, 1e8, 10)
-    for extra in (None, "pole", "realistic"):
-        a = np.array(G.bandpass(f, 2.3e5, 2.5, 0.5, -1.0, extra))
-        assert np.allclose(a, bandpass(f, 2.3e5, 2.5, 0.5, -1.0, extra), rtol=1e-12, atol=0)
-
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
 @pytest.mark.parametrize("h0", [0.4, 0.5, 0.6])

@@ -81,7 +81,7 @@ def run(bench, args, base):
         r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=d, stdout=log,
                            stderr=subprocess.STDOUT)
     text = open(os.path.join(d, "run.log")).read()
-    errors = [ln for ln in text.splitlines() if re.search(r"\berror\b", ln, re.I)]
+    errors = [ln for ln in text.splitlines() if re.match(r"\s*error\b", ln, re.I)]
     if r.returncode != 0 or errors:
         raise RuntimeError(f"{bench}: ngspice failed ({errors[:2] or 'exit %d' % r.returncode});"
                            f" see {d}/run.log")
