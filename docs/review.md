@@ -12,7 +12,7 @@ yet), whose table is `build/signoff/unaband/spec/table.md`; block-bench figures 
 | DR-2 excess phase raises Q and H0 | `tb_cccii` (lags of D and E), `tb_buffer` (lag of the OUTC current), rows `q` and `h0` at every code | lags at the typical f0: D 1.4-2.0 deg, E 1.3-2.6 deg, OUTC 2.6-3.8 deg; cancelled by the core's lead zero: Q 2.18-2.83, H0 0.461-0.541 over 8 codes, 30 samples, 3 corners: met |
 | DR-3 H0's mismatch budget | row `h0`, 30 samples at each corner (240 values a corner) | 0.469-0.523 tt, 0.461-0.522 ss_cold, 0.485-0.541 ff_hot against 0.4-0.6: met |
 | DR-4 follower gain beta about 0.79 | `tb_cccii` prints beta at every code | beta 0.821 tt, 0.808-0.812 ss_cold, 0.827-0.828 ff_hot; carried as c' = 1.31 and I3 = 1.25 I0 in the buffer (`tb_buffer`: cp_dc 1.293-1.296, i3 1.232-1.250) |
-| DR-5 benches that could pass a broken circuit | `tests/test_measure.py` (181 cases: analytic responses, sines, every garbled class); `ac` refuses unless all 8 codes are measured in order; `startup`'s settle_pct reads 100 outside 0.5-2 x I0; `thd` with reltol 1e-5, whole periods after 20 periods, the fundamental checked against H0 x 20 nA, and a half-amplitude run whose HD2 must halve | all tests pass; the THD runs' HD2 halves at every corner (the measurement would refuse otherwise) |
+| DR-5 benches that could pass a broken circuit | `tests/test_measure.py` (180 cases: analytic responses, sines, every garbled class); `ac` refuses unless all 8 codes are measured in order; `startup`'s settle_pct reads 100 outside 0.5-2 x I0; `thd` with reltol 1e-5, whole periods after 20 periods, the fundamental checked against H0 x 20 nA, and a half-amplitude run whose HD2 must halve | all tests pass; the THD runs' HD2 halves at every corner (the measurement would refuse otherwise) |
 
 ## DR-1: measured THD against the exp-law figures
 | corner | exp-law (beta about 0.79) | measured `thd_pct` | HD2 at half amplitude |
