@@ -6,11 +6,11 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/unaband.sp
 .param vdd=1.8 tune=7
-IIN 0 in dc 0
+IIN 0 pin dc 0
 .include benches/fixture.sp
 * after the fixture, whose default ramp=0 would otherwise win (the last .param wins)
 .param ramp=1
-XDUT vdd 0 vmid in out tune0 tune1 tune2 unaband
+XDUT vdd 0 vmid pin out tune0 tune1 tune2 unaband
 .control
 save vdd#branch
 tran 0.2u 300u 0 1u

@@ -6,9 +6,9 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/unaband.sp
 .param vdd=1.8 tune=3
-IIN 0 in dc 0 ac 1
+IIN 0 pin dc 0 ac 1
 .include benches/fixture.sp
-XDUT vdd 0 vmid in out tune0 tune1 tune2 unaband
+XDUT vdd 0 vmid pin out tune0 tune1 tune2 unaband
 HSENSE nsense 0 VAMM 1
 RSENSE nsense 0 1g
 .control

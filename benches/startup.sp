@@ -1,37 +1,50 @@
-* UNABAND startup bench: VDD ramps from 0 V to {vdd} in 10 us at TUNE={tune} (0 by default);
-* the three bias currents IB1..IB3 are watched through 0 V ammeters between the bias and the
-* core (the top cell unaband wired here by hand, so that the currents can be read) up to 1 ms.
-* unaband/measure.py (mode startup) prints settle_pct, the worst of IB1..IB3's largest deviation
-* over 110 us..1 ms from its 1 ms value, and 100 for a current whose 1 ms value lies outside
-* 0.5..2 x the code's nominal I0 (a dead or runaway bias).
+* UNABAND startup bench: bias, input stage and core from a 10 us supply ramp
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include cells/unaband_input.sp
 .include cells/unaband_core.sp
 .include cells/unaband_bias.sp
 .param vdd=1.8 tune=0
-IIN 0 in dc 0
+IIN 0 pin dc 0
 .include benches/fixture.sp
 * after the fixture, whose default ramp=0 would otherwise win (the last .param wins)
 .param ramp=1
-XBIAS vdd 0 tune0 tune1 tune2 b1 b2 b3 unaband_bias
+.option method=gear
+
+* the top cell wired by hand, with ammeters on the bias outputs and the copy
+XBIAS vdd 0 tune0 tune1 tune2 b1 bf bs unaband_bias
 VIB1 b1 ib1 0
-VIB2 b2 ib2 0
-VIB3 b3 ib3 0
-XCORE vdd 0 vmid in out ib1 ib2 ib3 unaband_core
-* the code's nominal I0 (UNABAND architecture, section 4), as a node voltage the control block can read
+VIBF bf ibf 0
+VIBS bs ibs 0
+XIN vdd 0 pin inj ibf ibs unaband_input
+VCOPY in inj 0
+XCORE vdd 0 vmid in out ib1 unaband_core
+
+* conveyor 1's current, read by a copy of its mirror diode on the core's net D1
+XRD1 rd1 xcore.d1 vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=2 as=3.625 ad=3.625 ps=25.58 pd=25.58
+VRD1 rd1 vmid 0
+
+* the code's nominal I0, as a node voltage the control block can read
 VNOM i0nom 0 {0.25e-6*(7 + 3*tune)/7}
 RNOM i0nom 0 1
 .control
 set wr_vecnames
 set wr_singlescale
-save vib1#branch vib2#branch vib3#branch i0nom
+save vib1#branch vibf#branch vibs#branch vcopy#branch vrd1#branch i0nom v(pin)
 tran 0.2u 1.02m 0 1u
 let ib1 = vib1#branch
-let ib2 = vib2#branch
-let ib3 = vib3#branch
-wrdata startup.dat ib1 ib2 ib3
+let ibf = vibf#branch
+let ibs = vibs#branch
+let icopy = vcopy#branch
+let id1 = vrd1#branch
+wrdata startup.dat ib1 ibf ibs icopy id1
 let i0n = v(i0nom)[0]
 echo "i0_nom_a = $&i0n" > startup_meta.txt
 echo "t_from = 110e-6" >> startup_meta.txt
 echo "t_to = 1e-3" >> startup_meta.txt
+echo "scale_ibs = 2.5" >> startup_meta.txt
+echo "scale_icopy = 0.5" >> startup_meta.txt
+meas tran p50 find v(pin) at=50u
+meas tran p100 find v(pin) at=100u
+meas tran pend find v(pin) at=1m
 .endc
 .end

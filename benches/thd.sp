@@ -9,9 +9,9 @@
 .include cells/unaband.sp
 .param vdd=1.8 tune=0 iamp=20n fsig=100k
 .option reltol=1e-5
-IIN 0 in dc 0 ac 1 sin(0 {iamp} {fsig})
+IIN 0 pin dc 0 ac 1 sin(0 {iamp} {fsig})
 .include benches/fixture.sp
-XDUT vdd 0 vmid in out tune0 tune1 tune2 unaband
+XDUT vdd 0 vmid pin out tune0 tune1 tune2 unaband
 .control
 set wr_vecnames
 set wr_singlescale

@@ -29,7 +29,7 @@
 *
 * Every transistor: W and L in um; as/ad = 0.29 um x W, ps/pd = 2 (W + 0.29) um per finger.
 
-.subckt unaband_bias VDD VSS TUNE0 TUNE1 TUNE2 IB1 IB2 IB3
+.subckt unaband_bias VDD VSS TUNE0 TUNE1 TUNE2 IB1 IBF IBS
 
 *** beta multiplier
 XM1 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=8 m=7 mult=7 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; 7 units = 504 um^2 for matching; W/L 7.9: weak inversion (41-43 mV per e-fold up to 1 uA), which the ln K law needs
@@ -56,6 +56,7 @@ XS1B SB VC SA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 
 XS1C ST VC SB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; third of the series pull-up
 XS2 ST NB VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=8 m=2 mult=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; detector pull-down, 2 units: sinks 2 Iref/7 (95 nA at ff 85 C), 6.8x the pull-up, so ST sits at 5 mV or less when running
 XS3 PB ST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; kicker: with ST high it sinks up to 13-19 uA from PB, and releases 1-6 us after the ramp ends; at ST = 5 mV it leaks 1.5 pA = 5e-6 Iref
+XS4 PI ST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; second kicker on PI: the TUNE mirror node starts from below, where its diode charges it in about a microsecond, not from VDD, where I0 alone slews 5.6 pF
 
 *** TUNE mirror: units (gate NB) with switch-cascodes into the summing node PI
 XB0 DB NB VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=8 m=7 mult=7 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; base, 7 units = Iref; 504 um^2 like M1
@@ -83,7 +84,7 @@ XJ2P G2 G2B VC VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.2
 *** I0 reference (one branch) and its three copies
 XP0 PI PI VDD VDD sky130_fd_pr__pfet_01v8 w=143 l=3.5 ad=41.5 as=41.5 pd=286.6 ps=286.6 ; I0 reference diode; 500 um^2; Vsg 1.09 V at ss -40 C TUNE=7 leaves 0.53 V for switch and unit
 XP1 IB1 PI VDD VDD sky130_fd_pr__pfet_01v8 w=143 l=3.5 ad=41.5 as=41.5 pd=286.6 ps=286.6 ; IB1 copy, 500 um^2: sigma(I)/I about 0.5-0.6 % (30-sample spread); separate instance
-XP2 IB2 PI VDD VDD sky130_fd_pr__pfet_01v8 w=143 l=3.5 ad=41.5 as=41.5 pd=286.6 ps=286.6 ; IB2 copy, as IB1
-XP3 IB3 PI VDD VDD sky130_fd_pr__pfet_01v8 w=143 l=3.5 ad=41.5 as=41.5 pd=286.6 ps=286.6 ; IB3 copy, as IB1
+XPF IBF PI VDD VDD sky130_fd_pr__pfet_01v8 w=143 l=3.5 ad=41.5 as=41.5 pd=286.6 ps=286.6 ; IBF copy for the input stage, as IB1
+XPS IBS PI VDD VDD sky130_fd_pr__pfet_01v8 w=71.5 l=3.5 m=5 mult=5 ad=20.7 as=20.7 pd=143.6 ps=143.6 ; IBS = 2.5 I0, the input stage's fold source
 
 .ends unaband_bias

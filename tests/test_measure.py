@@ -2,7 +2,7 @@
 
 Run from the project root: python3 -m pytest tests
 
-Tolerances (stated here, and in docs/measure.md):
+Tolerances (stated here, and in doc/measure.md):
   ac, second-order bandpass (either sign), coarse (10/decade) and fine (100/decade) grids:
       f0, Q, H0 within 1e-6 relative. 1/|H|^2 of such a filter is a + b f^2 + c/f^2, which the
       method interpolates exactly; what is left is ngspice's 9-digit print.
@@ -15,7 +15,8 @@ Tolerances (stated here, and in docs/measure.md):
       fundamental within 1e-4 relative; each HDk and the THD within 0.0005 percentage points
       on grids of 40 points a period or more (before jitter), 0.002 points on 20..60.
   noise: a flat density exact (1e-9); 1/f within 5e-4 relative at 50 points a decade.
-  startup: settle_pct within 1e-3 relative, finals within 1e-6; a dead or runaway start reads 100.
+  startup: settle_pct within 1e-3 relative, finals within 1e-6 (a bump on a grid point: 1e-6 and
+      1e-9); a dead or runaway start, against each current's own nominal, reads 100.
 The command line prints 7 significant digits: its comparisons add 1e-6 relative.
 """
 
@@ -151,6 +152,19 @@ def test_parse_blocks_and_comments():
     names, rows = blocks[1]
     assert names == ["frequency", "code", "h", "h"]
     assert rows.shape == (2, 4) and rows[1, 1] == 1.0 and rows[1, 3] == 2.5e-3
+
+
+def test_parse_columns_from_header():
+    text = "# c\n time a b\n 0.0 1.0 2.0\n 1.0 1.5 2.5\n time a\n 0.0 3.0\n"
+    blocks = M.parse_wrdata(text, None, "x")
+    assert [names for names, _ in blocks] == [["time", "a", "b"], ["time", "a"]]
+    assert blocks[0][1].shape == (2, 3) and blocks[1][1].shape == (1, 2)
+    with pytest.raises(M.Refused, match=re.escape("line 3: 2 columns, expected 3")):
+        M.parse_wrdata(" time a b\n 0.0 1.0 2.0\n 1.0 1.5\n", None, "x")
+    with pytest.raises(M.Refused, match=re.escape("line 3: 4 columns, expected 3")):
+        M.parse_wrdata(" time a b\n 0.0 1.0 2.0\n 1.0 1.5 2.5 3.5\n", None, "x")
+    with pytest.raises(M.Refused, match="data before any header"):
+        M.parse_wrdata(" 0.0 1.0 2.0\n", None, "x")
 
 
 @pytest.mark.parametrize("text,fragment", [
@@ -456,6 +470,118 @@ def test_startup_refusals():
         M.startup_figures(t, ib, 0.0, 110e-6, 1e-3)
 
 
+I0 = 250e-9
+BENCH_NAMES = ["ib1", "ibf", "ibs", "icopy", "id1"]
+BENCH_SCALES = [1.0, 1.0, 2.5, 0.5, 1.0]
+
+
+def test_startup_five_scaled_known():
+    finals = [250e-9, 240e-9, 650e-9, 115e-9, 270e-9]
+    amps = [0.01, -0.02, 0.03, -0.045, 0.015]
+    t, ib = settle_data(finals, [(a, 200e-6 + 100e-6 * j, 15e-6) for j, a in enumerate(amps)])
+    notes = []
+    figs = M.startup_figures(t, ib, I0, 110e-6, 1e-3, notes=notes, names=BENCH_NAMES,
+                             scales=BENCH_SCALES)
+    assert [n for n, _ in figs] == ["settle_pct"] + [f"{n}_final_ua" for n in BENCH_NAMES]
+    assert rel(figs[0][1], 4.5) < 1e-6 and notes == []          # icopy's bump, column 4
+    for (_, v), final in zip(figs[1:], finals):
+        assert rel(v, final * 1e6) < 1e-9
+    # the same scales as a dict by name, ib1 and ibf left to the default 1
+    by_name = M.startup_figures(t, ib, I0, 110e-6, 1e-3, names=BENCH_NAMES,
+                                scales={"ibs": 2.5, "icopy": 0.5, "id1": 1.0})
+    assert by_name == figs
+
+
+@pytest.mark.parametrize("final,scale,reads_100", [
+    (2.5 * I0, 2.5, False),
+    (2.5 * I0, 1.0, True),       # right for IBS, a runaway against 1 x I0
+    (1.0 * I0, 2.5, True),       # 0.4 of IBS's nominal
+    (0.5 * I0, 0.5, False),
+    (0.5 * I0, 2.5, True),
+    (1.0 * I0, 0.5, False),      # twice the copy's nominal: the edge of the range
+    (1.1 * I0, 0.5, True),
+])
+def test_startup_scale_sets_the_range(final, scale, reads_100):
+    t, ib = settle_data([I0, final], [(0.01, 300e-6, 20e-6), (0.03, 400e-6, 20e-6)])
+    notes = []
+    figs = dict(M.startup_figures(t, ib, I0, 110e-6, 1e-3, notes=notes, names=["ib1", "ibs"],
+                                  scales={"ibs": scale}))
+    assert rel(figs["ibs_final_ua"], final * 1e6) < 1e-9
+    if reads_100:
+        assert figs["settle_pct"] == 100.0
+        assert len(notes) == 1 and notes[0].startswith("ibs ends at")
+    else:
+        assert rel(figs["settle_pct"], 3.0) < 1e-6 and notes == []
+
+
+@pytest.mark.parametrize("order", ["ascending", "descending"])
+@pytest.mark.parametrize("worst", range(5))
+def test_startup_picks_the_worst(worst, order):
+    others = [0.01, 0.02, 0.03, 0.04]
+    if order == "descending":
+        others.reverse()
+    amps = others[:worst] + [0.05] + others[worst:]
+    finals = [s * I0 for s in BENCH_SCALES]
+    t, ib = settle_data(finals, [(a, 300e-6, 20e-6) for a in amps])
+    figs = M.startup_figures(t, ib, I0, 110e-6, 1e-3, names=BENCH_NAMES, scales=BENCH_SCALES)
+    assert rel(figs[0][1], 5.0) < 1e-6
+
+
+def test_startup_default_names_any_count():
+    t, ib = settle_data([I0], [(0.02, 300e-6, 20e-6)])
+    assert [n for n, _ in M.startup_figures(t, ib, I0, 110e-6, 1e-3)] == ["settle_pct", "ib1_final_ua"]
+    t, ib = settle_data([I0] * 5, [(0.02, 300e-6, 20e-6)] * 5)
+    names = [n for n, _ in M.startup_figures(t, ib, I0, 110e-6, 1e-3)]
+    assert names == ["settle_pct"] + [f"ib{j}_final_ua" for j in range(1, 6)]
+
+
+@pytest.mark.parametrize("kw,fragment", [
+    (dict(scales={"ibz": 2.5}), "scale_ibz names no column of startup.dat"),
+    (dict(scales={"ibs": 0.0}), "scale_ibs must be a positive number, is 0"),
+    (dict(scales={"icopy": -0.5}), "scale_icopy must be a positive number, is -0.5"),
+    (dict(scales={"ibs": math.inf}), "scale_ibs must be a positive number"),
+    (dict(scales={"ibs": math.nan}), "scale_ibs must be a positive number"),
+    (dict(scales=[1.0, 1.0, 2.5, 0.5]), "4 scales for 5 currents"),
+    (dict(scales=[1.0, 1.0, -2.5, 0.5, 1.0]), "scale_ibs must be a positive number"),
+    (dict(names=BENCH_NAMES[:4]), "4 names for 5 currents"),
+    (dict(names=["ib1", "ibf", "ibs", "ibf", "id1"]), "current ibf appears twice"),
+    (dict(names=["ib1", "ibf", "ibs", "i(vcopy)", "id1"]), "current name 'i(vcopy)' is not a plain name"),
+])
+def test_startup_scale_and_name_refusals(kw, fragment):
+    kw.setdefault("names", BENCH_NAMES)
+    t, ib = settle_data([I0] * 5, [(0.01, 300e-6, 20e-6)] * 5)
+    with pytest.raises(M.Refused, match=re.escape(fragment)):
+        M.startup_figures(t, ib, I0, 110e-6, 1e-3, **kw)
+
+
+def test_startup_no_current_refused(tmp_path):
+    t = np.linspace(0, 1e-3, 11)
+    with pytest.raises(M.Refused, match="no current"):
+        M.startup_figures(t, np.zeros((11, 0)), I0, 110e-6, 1e-3)
+    (tmp_path / "startup.dat").write_text(" time\n" + "".join(f" {x:.8e}\n" for x in t))
+    (tmp_path / "startup_meta.txt").write_text("i0_nom_a = 2.5e-07\nt_from = 0.00011\nt_to = 0.001\n")
+    with pytest.raises(M.Refused, match=re.escape("startup.dat: no current")):
+        M.measure_dir("startup", str(tmp_path))
+
+
+def test_startup_dir_reads_names_and_scales(tmp_path):
+    finals = [250e-9, 240e-9, 650e-9, 115e-9, 270e-9]
+    t, ib = settle_data(finals, [(0.02, 300e-6, 20e-6)] * 5)
+    rows = "".join(" " + " ".join(f"{v:.8e}" for v in row) + "\n" for row in np.column_stack([t, ib]))
+    (tmp_path / "startup.dat").write_text("# c\n time " + " ".join(BENCH_NAMES) + "\n" + rows)
+    meta = "i0_nom_a = 2.5e-07\nt_from = 0.00011\nt_to = 0.001\nscale_ibs = 2.5\nscale_icopy = 0.5\n"
+    (tmp_path / "startup_meta.txt").write_text(meta)
+    figs = M.measure_dir("startup", str(tmp_path))
+    assert [n for n, _ in figs] == ["settle_pct"] + [f"{n}_final_ua" for n in BENCH_NAMES]
+    assert rel(figs[0][1], 2.0) < 1e-6
+    assert all(rel(v, f * 1e6) < 1e-8 for (_, v), f in zip(figs[1:], finals))
+    # without the scales, IBS (2.6 x I0) and the copy (0.46 x I0) read 100
+    (tmp_path / "startup_meta.txt").write_text("i0_nom_a = 2.5e-07\nt_from = 0.00011\nt_to = 0.001\n")
+    notes = []
+    assert M.measure_dir("startup", str(tmp_path), notes)[0] == ("settle_pct", 100.0)
+    assert [n.split()[0] for n in notes] == ["ibs", "icopy"]
+
+
 # ------------------------------------------------------------------------------------------
 # the command line on the committed cases
 
@@ -509,25 +635,34 @@ def test_cli_noise(case, tol):
     assert name == "out_noise_na" and rel(v, exp) < tol + TOL_CLI
 
 
-@pytest.mark.parametrize("case", ["settling", "dead"])
-def test_cli_startup(case):
+@pytest.mark.parametrize("case,currents", [
+    ("settling", ["ib1", "ib2", "ib3"]),
+    ("dead", ["ib1", "ib2", "ib3"]),
+    ("scaled", BENCH_NAMES),
+])
+def test_cli_startup(case, currents):
     d = os.path.join(CASES, "startup", case)
     p = run_cli("startup", d)
     figs = figures(p)
-    assert [n for n, _ in figs] == ["settle_pct", "ib1_final_ua", "ib2_final_ua", "ib3_final_ua"]
+    assert [n for n, _ in figs] == ["settle_pct"] + [f"{n}_final_ua" for n in currents]
     exp = {k: float(v) for k, v in read_pairs(os.path.join(d, "expected.txt")).items()}
+    assert list(exp) == [n for n, _ in figs]
     assert rel(figs[0][1], exp["settle_pct"]) < 1e-3
     for name, v in figs[1:]:
         assert abs(v - exp[name]) <= 1e-6 * abs(exp[name]) + 1e-6, (name, v, exp[name])
     if case == "dead":
         assert figs[0][1] == 100.0 and "ib2 ends at" in p.stderr
+    else:
+        assert figs[0][1] < 100.0 and p.stderr == ""
 
 
 REQUIRED_GARBLED = {
     "ac_empty", "ac_missing", "ac_nan", "ac_truncated", "ac_unsorted", "ac_columns", "ac_duplicate",
     "ac_nopeak", "ac_one_peakless", "ac_missing_code", "ac_code_order", "thd_few_periods",
     "thd_fund_off", "thd_hd2_not_halving", "thd_time_not_increasing", "noise_band_not_covered",
-    "startup_short",
+    "startup_short", "startup_scale_unknown", "startup_scale_zero", "startup_scale_negative",
+    "startup_no_current", "startup_short_row", "startup_name_repeated", "startup_name_not_plain",
+    "startup_late_start", "startup_window_reversed", "startup_i0_zero",
 }
 
 

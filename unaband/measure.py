@@ -9,12 +9,13 @@ prints one line `measure: refused: ...` on stderr, nothing on stdout, and exits 
 tool judges every printed value, so a run with one bad part prints nothing at all (DR-5).
 
 The functions below also take arrays, for tests and other scripts; they raise Refused.
-docs/measure.md holds the definitions, the refusals and the tolerances the tests hold.
+doc/measure.md holds the definitions, the refusals and the tolerances the tests hold.
 Only numpy and the standard library.
 """
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -33,7 +34,8 @@ SAMPLES_PER_PERIOD = 256    # uniform resampling of the THD window
 FUND_TOL = 0.20             # fundamental against h0*amp (full) and h0*amp/2 (half)
 HD2_RATIO = (0.35, 0.65)    # HD2(half)/HD2(full)
 NOISE_MIN_POINTS = 10       # grid points inside f0/2..2*f0
-FINAL_RANGE = (0.5, 2.0)    # start-up: a final current outside this x i0_nom reads 100
+FINAL_RANGE = (0.5, 2.0)    # start-up: a final current outside this x its nominal reads 100
+PLAIN_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*\Z")   # a start-up current's name, part of a figure's
 MODES = ("ac", "thd", "noise", "startup")
 USAGE = "usage: python3 -m unaband.measure {ac|thd|noise|startup} [DIR] (DIR defaults to $SIGNOFF_DIR)"
 
@@ -66,9 +68,10 @@ def parse_wrdata(text, ncols, name="data"):
 
     Returns a list of blocks (names, rows) with rows an (n, ncols) float array. A block starts
     at a line of vector names (no token is a number); `#` lines are comments. Any other line
-    must hold exactly `ncols` finite floats; everything else (a blank line, a short or long
-    row, NaN, inf, a mix of names and numbers, data before the first header, a header with no
-    rows under it, a file without a final newline) is refused.
+    must hold exactly `ncols` finite floats, or with ncols None as many as its block's header
+    has names; everything else (a blank line, a short or long row, NaN, inf, a mix of names
+    and numbers, data before the first header, a header with no rows under it, a file without
+    a final newline) is refused.
     """
     blocks = []
     for lineno, line in enumerate(_lines(text, name), 1):
@@ -86,8 +89,9 @@ def parse_wrdata(text, ncols, name="data"):
             raise Refused(f"{name}: line {lineno}: mixes names and numbers: {s[:60]!r}")
         if not blocks:
             raise Refused(f"{name}: line {lineno}: data before any header line of vector names")
-        if len(toks) != ncols:
-            raise Refused(f"{name}: line {lineno}: {len(toks)} columns, expected {ncols} "
+        width = len(blocks[-1][0]) if ncols is None else ncols
+        if len(toks) != width:
+            raise Refused(f"{name}: line {lineno}: {len(toks)} columns, expected {width} "
                           f"(wrong columns or a truncated line)")
         vals = [float(t) for t in toks]
         if not all(math.isfinite(v) for v in vals):
@@ -554,19 +558,61 @@ def noise_figures(freq, onoise, f0_hz, name="noise.dat"):
 # ---------------------------------------------------------------------------------------------
 # Start-up
 
-def startup_figures(t, currents, i0_nom_a, t_from, t_to, name="startup.dat", notes=None):
-    """settle_pct and the final currents from time and three bias currents (columns of
-    `currents`, shape (n, 3)).
+def _startup_names(names, k, name):
+    names = [f"ib{j + 1}" for j in range(k)] if names is None else [str(n) for n in names]
+    if len(names) != k:
+        raise Refused(f"{name}: {len(names)} names for {k} currents")
+    for current in names:
+        if not PLAIN_NAME.match(current):
+            raise Refused(f"{name}: current name {current!r} is not a plain name (a letter, then "
+                          f"letters, digits or _), so it can't name a figure")
+    repeated = [current for j, current in enumerate(names) if current in names[:j]]
+    if repeated:
+        raise Refused(f"{name}: current {repeated[0]} appears twice")
+    return names
 
-    For each current, final = its value at t_to; deviation = max |i - final|/final over
-    t_from..t_to in %, or 100 when final lies outside 0.5..2 x i0_nom_a (a dead or runaway
-    start). settle_pct is the worst of the three. `notes`, a list, collects the 100s' reasons.
+
+def _startup_scales(scales, names, name):
+    if scales is None:
+        values = [1.0] * len(names)
+    elif hasattr(scales, "items"):
+        unknown = [key for key in scales if key not in names]
+        if unknown:
+            raise Refused(f"startup_meta.txt: scale_{unknown[0]} names no column of {name} "
+                          f"(its currents: {' '.join(names)})")
+        values = [scales.get(current, 1.0) for current in names]
+    else:
+        values = list(scales)
+        if len(values) != len(names):
+            raise Refused(f"{name}: {len(values)} scales for {len(names)} currents")
+    for current, v in zip(names, values):
+        v = float(v)
+        if not (math.isfinite(v) and v > 0):
+            raise Refused(f"startup_meta.txt: scale_{current} must be a positive number, is {v:g}")
+    return [float(v) for v in values]
+
+
+def startup_figures(t, currents, i0_nom_a, t_from, t_to, name="startup.dat", notes=None,
+                    names=None, scales=None):
+    """settle_pct and the final currents from time and k >= 1 currents (columns of `currents`,
+    shape (n, k)).
+
+    `names` default to ib1..ibk. `scales` (default all 1) are the nominal sizes in units of
+    i0_nom_a, either one per column or a dict by name; a missing name has scale 1 and a name
+    that is no column is refused. For each current, final = its value at t_to; deviation =
+    max |i - final|/final over t_from..t_to in %, or 100 when final lies outside 0.5..2 x its
+    nominal, scale x i0_nom_a (a dead, reversed or runaway start). settle_pct is the worst over
+    all currents. `notes`, a list, collects the 100s' reasons.
     """
     t = _axis(t, name, "time")
     ib = np.asarray(currents, dtype=float)
-    if ib.ndim != 2 or ib.shape[1] != 3:
-        raise Refused(f"{name}: expected three currents")
+    if ib.ndim != 2:
+        raise Refused(f"{name}: expected an array of currents, one a column")
+    if ib.shape[1] == 0:
+        raise Refused(f"{name}: no current, only time (expected 'time NAME1 ... NAMEk')")
     ib = _values(ib, len(t), name, "current")
+    names = _startup_names(names, ib.shape[1], name)
+    scales = _startup_scales(scales, names, name)
     if not (math.isfinite(i0_nom_a) and i0_nom_a > 0):
         raise Refused(f"startup_meta.txt: i0_nom_a must be positive, is {i0_nom_a:g}")
     if not (t_from < t_to):
@@ -579,20 +625,21 @@ def startup_figures(t, currents, i0_nom_a, t_from, t_to, name="startup.dat", not
         raise Refused(f"{name}: the data start at {t[0]:.6g} s, after t_from = {t_from:.6g} s")
     sel = (t > t_from) & (t < t_to)
     devs, finals = [], []
-    for j in range(3):
+    for j, (current, scale) in enumerate(zip(names, scales)):
         i = ib[:, j]
         final = float(np.interp(t_to, t, i))
         seg = np.concatenate([[np.interp(t_from, t, i)], i[sel], [final]])
         finals.append(final)
-        if not (FINAL_RANGE[0] * i0_nom_a <= final <= FINAL_RANGE[1] * i0_nom_a):
+        nominal = scale * i0_nom_a
+        if not (FINAL_RANGE[0] * nominal <= final <= FINAL_RANGE[1] * nominal):
             devs.append(100.0)
             if notes is not None:
-                notes.append(f"ib{j + 1} ends at {final:.4g} A, outside {FINAL_RANGE[0]}..{FINAL_RANGE[1]} "
-                             f"x i0_nom_a = {i0_nom_a:.4g} A: reads 100")
+                notes.append(f"{current} ends at {final:.4g} A, outside {FINAL_RANGE[0]}..{FINAL_RANGE[1]} "
+                             f"x its nominal {scale:g} x i0_nom_a = {nominal:.4g} A: reads 100")
         else:
             devs.append(100.0 * float(np.max(np.abs(seg - final))) / final)
     figs = [("settle_pct", max(devs))]
-    figs += [(f"ib{j + 1}_final_ua", finals[j] * 1e6) for j in range(3)]
+    figs += [(f"{current}_final_ua", final * 1e6) for current, final in zip(names, finals)]
     return figs
 
 
@@ -619,9 +666,11 @@ def _noise_dir(d, notes):
 
 def _startup_dir(d, notes):
     meta = read_meta(d, "startup_meta.txt", ("i0_nom_a", "t_from", "t_to"))
-    data = _one_block(read_wrdata(d, "startup.dat", 4), "startup.dat")
-    return startup_figures(data[:, 0], data[:, 1:4], meta["i0_nom_a"], meta["t_from"],
-                           meta["t_to"], notes=notes)
+    blocks = read_wrdata(d, "startup.dat", None)
+    data = _one_block(blocks, "startup.dat")
+    scales = {key[len("scale_"):]: v for key, v in meta.items() if key.startswith("scale_")}
+    return startup_figures(data[:, 0], data[:, 1:], meta["i0_nom_a"], meta["t_from"],
+                           meta["t_to"], notes=notes, names=blocks[0][0][1:], scales=scales)
 
 
 _MODES = {"ac": _ac_dir, "thd": _thd_dir, "noise": _noise_dir, "startup": _startup_dir}

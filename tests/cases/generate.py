@@ -331,27 +331,41 @@ def startup_grid(rng, t_stop, step=2e-6):
     return ts
 
 
-def startup_case(rng, params, t_stop=T_TO, step=2e-6):
-    """Currents 0 during the supply ramp, then F*(1 + d*exp(-(t - T_RAMP)/tau))."""
+def startup_case(rng, params, t_stop=T_TO, step=2e-6, names=("ib1", "ib2", "ib3"), scales=None):
+    """Currents 0 during the supply ramp, then F*(1 + d*exp(-(t - T_RAMP)/tau)); a current's
+    nominal is its scale (default 1) x I0_NOM."""
     ts = startup_grid(rng, t_stop, step)
+    scales = scales or [1.0] * len(params)
     cols, exp_dev, finals = [], [], []
-    for fx, d, tau in params:
+    for (fx, d, tau), scale in zip(params, scales):
         F = fx * I0_NOM
         cols.append([0.0 if t < T_RAMP else F * (1 + d * math.exp(-(t - T_RAMP) / tau)) for t in ts])
         final = F * (1 + d * math.exp(-(T_TO - T_RAMP) / tau))
         finals.append(final)
-        if 0.5 * I0_NOM <= final <= 2 * I0_NOM:
+        nominal = scale * I0_NOM
+        if 0.5 * nominal <= final <= 2 * nominal:
             dev = abs(F * d * (math.exp(-(T_FROM - T_RAMP) / tau) - math.exp(-(T_TO - T_RAMP) / tau)))
             exp_dev.append(100 * dev / final)
         else:
             exp_dev.append(100.0)
-    text = table_block(["time", "ib1", "ib2", "ib3"], [ts] + cols)
-    exp = [("settle_pct", max(exp_dev))] + [(f"ib{j + 1}_final_ua", finals[j] * 1e6) for j in range(3)]
+    text = table_block(["time"] + list(names), [ts] + cols)
+    exp = [("settle_pct", max(exp_dev))] + [(f"{n}_final_ua", f * 1e6) for n, f in zip(names, finals)]
     return text, exp
 
 
-def startup_meta():
-    return meta_text([("i0_nom_a", I0_NOM), ("t_from", T_FROM), ("t_to", T_TO)])
+def startup_meta(scales=()):
+    return meta_text([("i0_nom_a", I0_NOM), ("t_from", T_FROM), ("t_to", T_TO)] + list(scales))
+
+
+# The start-up bench's currents: bias outputs IB1, IBF, IBS, the input stage's copy and
+# conveyor 1's follower current, with their nominal sizes in units of I0. IBS at 2.6 x I0 and
+# the copy at 0.46 x I0 would read 100 against 1 x I0, so a lost scale shows.
+SCALED_NAMES = ("ib1", "ibf", "ibs", "icopy", "id1")
+SCALED = [(1.0, 0.30, 40e-6), (0.95, -0.20, 25e-6), (2.6, 0.15, 30e-6), (0.46, -0.60, 35e-6),
+          (1.1, 0.25, 20e-6)]
+SCALED_SCALES = [1.0, 1.0, 2.5, 0.5, 1.0]
+# id1's scale 1 is written out, ib1's and ibf's are left to the default
+SCALED_META = [("scale_ibs", 2.5), ("scale_icopy", 0.5), ("scale_id1", 1.0)]
 
 
 def gen_startup(w):
@@ -366,6 +380,11 @@ def gen_startup(w):
     w.write("startup/dead/startup.dat", text)
     w.write("startup/dead/startup_meta.txt", startup_meta())
     w.write("startup/dead/expected.txt", meta_text(exp))
+    rng = np.random.default_rng(22)
+    text, exp = startup_case(rng, SCALED, names=SCALED_NAMES, scales=SCALED_SCALES)
+    w.write("startup/scaled/startup.dat", text)
+    w.write("startup/scaled/startup_meta.txt", startup_meta(SCALED_META))
+    w.write("startup/scaled/expected.txt", meta_text(exp))
 
 
 # --------------------------------------------------------------------------------------------
@@ -543,6 +562,51 @@ def gen_garbled(w):
     w.write("garbled/startup_meta_missing/startup_meta.txt",
             meta_text([("i0_nom_a", I0_NOM), ("t_from", T_FROM)]))
     w.expect("startup_meta_missing", "startup", "missing t_to")
+
+    def scaled_case(case, message, meta, text=None):
+        if text is None:
+            text, _ = startup_case(rng, SCALED, step=10e-6, names=SCALED_NAMES, scales=SCALED_SCALES)
+        w.write(f"garbled/{case}/startup.dat", text)
+        w.write(f"garbled/{case}/startup_meta.txt", startup_meta(meta))
+        w.expect(case, "startup", message)
+
+    scaled_case("startup_scale_unknown", "scale_ibz names no column of startup.dat",
+                [("scale_ibz", 2.5), ("scale_icopy", 0.5)])
+    scaled_case("startup_scale_zero", "scale_ibs must be a positive number",
+                [("scale_ibs", 0.0), ("scale_icopy", 0.5)])
+    scaled_case("startup_scale_negative", "scale_icopy must be a positive number",
+                [("scale_ibs", 2.5), ("scale_icopy", -0.5)])
+    # the bench wrote the time alone
+    ts = startup_grid(rng, T_TO, 10e-6)
+    scaled_case("startup_no_current", "no current", [], table_block(["time"], [ts]))
+    # one row of the five currents lost its last value: the header sets six columns
+    text, _ = startup_case(rng, SCALED, step=10e-6, names=SCALED_NAMES, scales=SCALED_SCALES)
+    lines = _lines_of(text)
+    row = len(lines) // 2
+    lines[row] = " " + " ".join(lines[row].split()[:-1]) + " \n"
+    scaled_case("startup_short_row", "5 columns, expected 6", SCALED_META, "".join(lines))
+    # a current written twice, and one saved under ngspice's own name instead of a `let` name
+    for case, names, message in (
+            ("startup_name_repeated", ("ib1", "ibf", "ibs", "ibf", "id1"), "current ibf appears twice"),
+            ("startup_name_not_plain", ("ib1", "ibf", "ibs", "vcopy#branch", "id1"),
+             "current name 'vcopy#branch' is not a plain name")):
+        text, _ = startup_case(rng, SCALED, step=10e-6, names=names, scales=SCALED_SCALES)
+        scaled_case(case, message, [("scale_ibs", 2.5)], text)
+    # the data start after t_from
+    text, _ = startup_case(rng, SCALED, step=10e-6, names=SCALED_NAMES, scales=SCALED_SCALES)
+    lines = _lines_of(text)
+    late = [l for l in lines[1:] if float(l.split()[0]) > 1.2 * T_FROM]
+    scaled_case("startup_late_start", "after t_from", SCALED_META, lines[0] + "".join(late))
+    # the window backwards, and no nominal current
+    text, _ = startup_case(rng, SETTLE, step=10e-6)
+    w.write("garbled/startup_window_reversed/startup.dat", text)
+    w.write("garbled/startup_window_reversed/startup_meta.txt",
+            meta_text([("i0_nom_a", I0_NOM), ("t_from", T_TO), ("t_to", T_FROM)]))
+    w.expect("startup_window_reversed", "startup", "must be before t_to")
+    w.write("garbled/startup_i0_zero/startup.dat", text)
+    w.write("garbled/startup_i0_zero/startup_meta.txt",
+            meta_text([("i0_nom_a", 0.0), ("t_from", T_FROM), ("t_to", T_TO)]))
+    w.expect("startup_i0_zero", "startup", "i0_nom_a must be positive")
 
 
 def generate(root):

@@ -10,7 +10,7 @@ Format, one list item a miss: a dash, the test id in backticks as pytest prints 
 ## Listed misses
 
 None at present. All cases pass at the tolerances stated in `tests/test_measure.py` and
-`docs/measure.md`.
+`doc/measure.md`.
 
 ## History
 

@@ -1,8 +1,8 @@
 # Measurement code: `unaband/measure.py`
 
 Turns the data files a bench writes into figures for the sign-off tool. Only numpy and the
-standard library. Tests: `python3 -m pytest tests` (`tests/test_measure.py`, about 180 cases,
-under 15 s).
+standard library. Tests: `python3 -m pytest tests` (`tests/test_measure.py`, about 220 cases,
+under 20 s).
 
 ## Use
 
@@ -22,7 +22,9 @@ Run from the project root (a bench's `post = "python3 -m unaband.measure ac"`). 
 The same work is importable on arrays, raising `measure.Refused`: `parse_wrdata(text, ncols)`,
 `parse_meta(text, required)`, `measure_bandpass(freq, h)`, `ac_figures(blocks)`,
 `harmonics(t, x, f0, t_start)`, `thd_figures(...)`, `noise_figures(freq, onoise, f0_hz)`,
-`startup_figures(t, currents, i0_nom_a, t_from, t_to)`, `measure_dir(mode, dir)`, `main(argv)`.
+`startup_figures(t, currents, i0_nom_a, t_from, t_to, names=None, scales=None)`,
+`measure_dir(mode, dir)`, `main(argv)`. `parse_wrdata(text, None)` takes each block's column
+count from its header line.
 
 ## Files
 
@@ -46,7 +48,7 @@ not a finite number, a missing final newline. Extra names are ignored.
 | ac | `ac.dat`: 8 blocks, TUNE codes 0..7 in order | `frequency code hre him` (H = Iout/Iin; e.g. `let code = real(frequency)*0 + 3` and `wrdata ac.dat code h` with h complex) |
 | thd | `thd.dat` (amp_a), `thd_half.dat` (amp_a/2): one block each; `thd_meta.txt`: `f0_hz amp_a h0 t_start` | `time iout` |
 | noise | `noise.dat`: one block; `noise_meta.txt`: `f0_hz` | `frequency onoise` (A/√Hz; via a 1 Ω CCVS, V/√Hz) |
-| startup | `startup.dat`: one block; `startup_meta.txt`: `i0_nom_a t_from t_to` | `time ib1 ib2 ib3` (A, positive) |
+| startup | `startup.dat`: one block; `startup_meta.txt`: `i0_nom_a t_from t_to`, and `scale_NAME` for a current whose nominal is not 1 × I0 | `time NAME1 … NAMEk`, k ≥ 1 currents as the header names them (A, positive) |
 
 A single-block file with two blocks (a rerun appended to a stale file) is refused, as is an
 `ac.dat` with other than 8 blocks.
@@ -87,12 +89,22 @@ are the exact DFT bins K·k (peak amplitudes). HDk = |Hk|/|H1|.
 edges interpolated linearly. Printed: `out_noise_na` = √integral in nA rms. Refused: the grid
 does not reach f0/2 and 2·f0; fewer than 10 grid points in the band; a negative density.
 
-**startup**: for each current, final = its value at `t_to` (linear interpolation);
-deviation = max |i(t) − final|/final over `t_from`..`t_to` (grid points inside, and the
-interpolated values at both ends), in %; a current whose final lies outside 0.5..2 × `i0_nom_a`
-(dead, reversed or runaway) reads 100. Printed: `settle_pct` (the worst of the three),
-`ib1_final_ua`, `ib2_final_ua`, `ib3_final_ua`. Refused: data end before `t_to` (relative slack
-1e-9) or start after `t_from`; `t_from` ≥ `t_to`; `i0_nom_a` ≤ 0.
+**startup**: the header line of `startup.dat` names the currents, and the number of names sets
+the number of columns. The start-up bench, for example, writes `time ib1 ibf ibs icopy id1` (the
+bias outputs IB1, IBF and IBS, the input stage's copy current and conveyor 1's follower
+current) with `scale_ibs = 2.5` and `scale_icopy = 0.5` in the meta file. A current's nominal
+is its scale × `i0_nom_a`, and a current without a `scale_` line has scale 1.
+- For each current, final = its value at `t_to` (linear interpolation) and deviation =
+  max |i(t) − final|/final over `t_from`..`t_to` (grid points inside, and the interpolated
+  values at both ends), in %. A current whose final lies outside 0.5..2 × its nominal (dead,
+  reversed or runaway) reads 100, with a note that names it.
+- Printed: `settle_pct` (the worst over all currents), then `NAME_final_ua` for each current
+  in column order (`ib1_final_ua`, `ibf_final_ua`, … for the bench above).
+- Refused: a header with no current after `time`; a current name that is repeated or is not a
+  plain name (a letter, then letters, digits or `_`), since it becomes part of a figure's name;
+  a `scale_` line that names no column of `startup.dat` (a typo must not pass silently); a
+  scale that is not a positive number; data that end before `t_to` (relative slack 1e-9) or
+  start after `t_from`; `t_from` ≥ `t_to`; `i0_nom_a` ≤ 0.
 
 ## Tolerances the tests hold
 
@@ -110,8 +122,9 @@ current) and in memory, printed with ngspice's 9 digits. The command line adds 1
 |  | each HDk, THD | 0.0005 percentage points (grids of 40 points a period or more before jitter); 0.002 points on 20..60 |
 | flat noise density | out_noise_na | 1e-9 relative (exact) |
 | 1/f density | out_noise_na | 5e-4 relative at 50 points a decade, 1.5e-4 at 100 |
-| settling exponentials, a bump inside the window | settle_pct | 1e-3 relative; finals 1e-6 |
-| a dead (12 pA), reversed, or runaway current | settle_pct | exactly 100 |
+| settling exponentials, a bump inside the window, three currents or five with scales 1, 1, 2.5, 0.5, 1 | settle_pct | 1e-3 relative; finals 1e-6 |
+| a Gaussian bump on a grid point, the worst placed in each of five columns | settle_pct | 1e-6 relative; finals 1e-9 |
+| a dead (12 pA), reversed, or runaway current, each against its own nominal (e.g. 2.5 × I0 reads 100 at scale 1, 1 × I0 at scale 2.5) | settle_pct | exactly 100 |
 
 Each refusal class above is a committed case under `tests/cases/garbled/` (its `expect.txt`
 names the mode and a piece of the message) and is checked for exit 2, one stderr line and an
