@@ -1,37 +1,43 @@
 # UNABAND: tunable current-mode bandpass filter IP on SKY130.
-#   make sim [CORNER=tt TEMP=27 VDD=1.8 TUNE=3]   AC, THD, supply-current and noise benches in
-#                                                 ngspice; prints f0, Q, H0, THD and supply current
-#   make blocks                                   block benches tb_cccii, tb_buffer, tb_bias at tt
-#   make test                                     measurement tests, then the sign-off
+#   make sim [CORNER=tt TEMP=27 VDD=1.8 TUNE=3]   the whole filter's AC, THD, supply-current and noise
+#                                                 benches in ngspice (schematic netlists)
+#   make layout                                   draws the core: build/layout/unaband_core.gds
+#   make blocks                                   block benches at tt
+#   make crossings                                block and system benches at the corner crossings
+#   make test                                     measurement tests, the layout, then the sign-off
 CORNER ?= tt
 TEMP   ?= 27
 VDD    ?= 1.8
 TUNE   ?= 3
 PYTHON ?= python3
 
-.PHONY: sim blocks test pytest signoff layout model budget datasheet
+.PHONY: sim blocks crossings test pytest signoff layout model budget datasheet
 sim:
 	$(PYTHON) -m unaband.sim --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --tune $(TUNE)
 
-blocks:
-	signoff sim signoff/unaband.toml tb_cccii --corner tt
-	signoff sim signoff/unaband.toml tb_buffer --corner tt
-	signoff sim signoff/unaband.toml tb_bias --corner tt
+layout:
+	$(PYTHON) layout/core.py
 
-test: pytest signoff
+blocks: layout
+	signoff sim signoff/unaband.toml tb_input tb_cccii tb_buffer tb_bias --corner tt
+
+crossings: layout
+	signoff sim benches/crossings.toml tb_cccii tb_buffer tb_bias tb_input ac thd startup --out build/crossings
+
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The last line of the sign-off decides: only SIGNOFF PASS is signed off; SIGNOFF OPEN means every
-# miss is on signoff/pending, which is printed here.
+# The core's drawn view first (DRC, LVS and its own row), then the whole filter on its extraction.
+# The last line decides: only SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is on
+# signoff/pending, which is printed here.
 signoff:
 	@echo "== signoff/pending (open items)"; cat signoff/pending
+	signoff run signoff/core.toml
 	signoff run signoff/unaband.toml
 
 # Not built yet: each fails, naming its item on signoff/pending.
-layout:
-	@echo "make layout: not built yet (signoff/pending: layout-core)"; exit 1
 model:
 	@echo "make model: not built yet (signoff/pending: model)"; exit 1
 budget:

@@ -8,6 +8,9 @@ IIN 0 pin dc 0
 .include benches/fixture.sp
 * after the fixture, whose default ramp=0 would otherwise win (the last .param wins)
 .param ramp=1
+
+* Gear integration: the trapezoidal rule rang at half the time step on IBS and the copy at ss_cold,
+* a false 12 % start-up error with every node still.
 .option method=gear
 
 * the top cell wired by hand, with ammeters on the bias outputs and the copy
@@ -29,7 +32,7 @@ RNOM i0nom 0 1
 .control
 set wr_vecnames
 set wr_singlescale
-save vib1#branch vibf#branch vibs#branch vcopy#branch vrd1#branch i0nom v(pin)
+save vib1#branch vibf#branch vibs#branch vcopy#branch vrd1#branch i0nom
 tran 0.2u 1.02m 0 1u
 let ib1 = vib1#branch
 let ibf = vibf#branch
@@ -43,8 +46,5 @@ echo "t_from = 110e-6" >> startup_meta.txt
 echo "t_to = 1e-3" >> startup_meta.txt
 echo "scale_ibs = 2.5" >> startup_meta.txt
 echo "scale_icopy = 0.5" >> startup_meta.txt
-meas tran p50 find v(pin) at=50u
-meas tran p100 find v(pin) at=100u
-meas tran pend find v(pin) at=1m
 .endc
 .end

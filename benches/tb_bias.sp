@@ -1,4 +1,4 @@
-* tb_bias: block bench of unaband_bias - start-up, IB1..IB3 spread, output resistance, I0 of every TUNE code, I0 at -40 and 85 C
+* UNABAND block bench tb_bias: the bias cell (unaband_bias), outputs IB1, IBF and IBS
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/unaband_bias.sp
 
@@ -26,23 +26,24 @@ BT0 t0 0 V=V(vdd)*V(c0)
 BT1 t1 0 V=V(vdd)*V(c1)
 BT2 t2 0 V=V(vdd)*V(c2)
 
-XDUT vdd 0 t0 t1 t2 ib1 ib2 ib3 unaband_bias
+XDUT vdd 0 t0 t1 t2 ib1 ibf ibs unaband_bias
 
-* Each output sourced into an nfet diode (W/L = 10/4) through a 0 V ammeter, as in the cells.
-* VP1..VP3 are 0 V except in the pin test, where they set the pins to 0.4 V and then to 0.9 V.
+* Each output sourced into an nfet diode through a 0 V ammeter: W/L = 10/4 for IB1 and IBF, 2.5
+* times as wide for IBS (2.5 I0), so that all three pins sit at about the same voltage.
+* VP1, VPF, VPS are 0 V except in the pin test, where they set the pins to 0.4 V and then to 0.9 V.
 VA1 ib1 l1 0
-VA2 ib2 l2 0
-VA3 ib3 l3 0
+VAF ibf lf 0
+VAS ibs ls 0
 VP1 l1 m1 0
-VP2 l2 m2 0
-VP3 l3 m3 0
+VPF lf mf 0
+VPS ls ms 0
 XL1 m1 m1 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XL2 m2 m2 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XL3 m3 m3 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XLF mf mf 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XLS ms ms 0 0 sky130_fd_pr__nfet_01v8 w=25 l=4 as=7.25 ad=7.25 ps=50.58 pd=50.58
 
 .control
 set num_threads=1
-save i(va1) i(va2) i(va3) i(vdd) v(c0) v(c1) v(c2) v(ib1) v(ib2) v(ib3) v(m1) v(m2) v(m3)
+save i(va1) i(vaf) i(vas) i(vdd) v(c0) v(c1) v(c2) v(ib1) v(ibf) v(ibs) v(m1) v(mf) v(ms)
 * Checks are written so that a figure is printed only inside the true branch of every check: an
 * 'if' whose condition cannot be evaluated takes its else branch, which prints an error line.
 * Inside 'let', comparisons are gt/lt ('>' would redirect the output to a file).
@@ -50,9 +51,10 @@ save i(va1) i(va2) i(va3) i(vdd) v(c0) v(c1) v(c2) v(ib1) v(ib2) v(ib3) v(m1) v(
 * plot then reads as stopped at 0 s, never as the previous run's data.
 
 * ---- 1. start-up at the bench's code and temperature: 1 ms from VDD = 0 ----
-* startup_settle_pct: largest |I(t) - I(1 ms)| / I(1 ms) of IB1..IB3 over 110 us..1 ms, in %; 100
-* when an output's 1 ms value is outside 0.5..2x the code's nominal I0. ib_spread_pct:
-* (max - min) / mean of IB1..IB3 at 1 ms. idd_self_ua: supply current less the three outputs.
+* startup_settle_pct: largest |I(t) - I(1 ms)| / I(1 ms) of IB1, IBF, IBS over 110 us..1 ms, in %;
+* 100 when an output's 1 ms value (IBS over 2.5) is outside 0.5..2x the code's nominal I0.
+* ib_spread_pct: (max - min) / mean of IB1, IBF and IBS/2.5 at 1 ms. idd_self_ua: supply current
+* less the three outputs.
 destroy all
 let tend = 0
 tran 0.1u 1m 0 1u
@@ -62,43 +64,43 @@ if tend > 0.999e-3
   let inom = 0.25e-6*(7 + 3*bcode)/7
   let k = length(time) - 1
   let e1 = i(va1)[k]
-  let e2 = i(va2)[k]
-  let e3 = i(va3)[k]
+  let ef = i(vaf)[k]
+  let es = i(vas)[k]/2.5
   let emin = e1
   let emax = e1
-  if e2 < emin
-    let emin = e2
+  if ef < emin
+    let emin = ef
   end
-  if e3 < emin
-    let emin = e3
+  if es < emin
+    let emin = es
   end
-  if e2 > emax
-    let emax = e2
+  if ef > emax
+    let emax = ef
   end
-  if e3 > emax
-    let emax = e3
+  if es > emax
+    let emax = es
   end
   let inrange = (emin gt 0.5*inom) * (emax lt 2*inom)
   if inrange > 0.5
     let win = time ge 110e-6
     let d1 = vecmax(win*abs(i(va1) - e1))/e1
-    let d2 = vecmax(win*abs(i(va2) - e2))/e2
-    let d3 = vecmax(win*abs(i(va3) - e3))/e3
+    let df = vecmax(win*abs(i(vaf) - ef))/ef
+    let ds = vecmax(win*abs(i(vas)/2.5 - es))/es
     let settle = 100*d1
-    if d2*100 > settle
-      let settle = 100*d2
+    if df*100 > settle
+      let settle = 100*df
     end
-    if d3*100 > settle
-      let settle = 100*d3
+    if ds*100 > settle
+      let settle = 100*ds
     end
-    let spread = 100*(emax - emin)/((e1 + e2 + e3)/3)
-    let iself = 1e6*(-i(vdd)[k] - e1 - e2 - e3)
+    let spread = 100*(emax - emin)/((e1 + ef + es)/3)
+    let iself = 1e6*(-i(vdd)[k] - e1 - ef - 2.5*es)
     echo "startup_settle_pct = $&settle"
     echo "ib_spread_pct = $&spread"
     echo "idd_self_ua = $&iself"
     let vd1 = v(m1)[k]
-    let vd2 = v(m2)[k]
-    let vd3 = v(m3)[k]
+    let vd2 = v(mf)[k]
+    let vd3 = v(ms)[k]
     set vdl1 = "$&vd1"
     set vdl2 = "$&vd2"
     set vdl3 = "$&vd3"
@@ -118,9 +120,9 @@ else
 end
 
 * ---- 1b. output resistance: I0 at the bench's code with every pin at 0.4 V, then at 0.9 V ----
-* i0_pin_shift_pct = 100 (I(0.9 V) - I(0.4 V)) / I(0.4 V), mean of IB1..IB3; 400 us from VDD = 0
-* each, printed only when both runs ended, moved less than 0.1 % over the last 100 us, held the
-* pins within 5 mV of the aim, and gave at least half the nominal I0.
+* i0_pin_shift_pct = 100 (I(0.9 V) - I(0.4 V)) / I(0.4 V), I the mean of IB1, IBF and IBS/2.5;
+* 400 us from VDD = 0 each, printed only when both runs ended, moved less than 0.1 % over the last
+* 100 us, held the pins within 5 mV of the aim, and gave at least half the nominal I0.
 set pinlo = 0
 set pinhi = 0
 if $?pintest
@@ -129,19 +131,19 @@ if $?pintest
     let s2 = $vpin - $vdl2
     let s3 = $vpin - $vdl3
     alter vp1 dc = $&s1
-    alter vp2 dc = $&s2
-    alter vp3 dc = $&s3
+    alter vpf dc = $&s2
+    alter vps dc = $&s3
     destroy all
     let tend = 0
     tran 0.1u 400u 0 2u
     let tend = time[length(time)-1]
     if tend > 0.999*400e-6
-      let isum = i(va1) + i(va2) + i(va3)
+      let isum = i(va1) + i(vaf) + i(vas)/2.5
       let k = length(time) - 1
       let iend = isum[k]/3
       let win = time ge 300e-6
       let drift = vecmax(win*abs(isum/3 - iend))/iend
-      let verr = abs(v(ib1)[k] - $vpin) + abs(v(ib2)[k] - $vpin) + abs(v(ib3)[k] - $vpin)
+      let verr = abs(v(ib1)[k] - $vpin) + abs(v(ibf)[k] - $vpin) + abs(v(ibs)[k] - $vpin)
       let good = (drift lt 1e-3) * (verr lt 15e-3) * (iend gt 0.5*0.25e-6*(7 + 3*$bc)/7)
       if good > 0.5
         if $vpin < 0.5
@@ -159,8 +161,8 @@ if $?pintest
     end
   end
   alter vp1 dc = 0
-  alter vp2 dc = 0
-  alter vp3 dc = 0
+  alter vpf dc = 0
+  alter vps dc = 0
 else
   echo "tb_bias error: no start-up result, pin test not run"
 end
@@ -172,8 +174,8 @@ if $pinlo = 1
 end
 
 * ---- 2. I0 of every code at the bench's temperature: 400 us from VDD = 0 each ----
-* I0 is the mean of IB1..IB3 at 400 us; printed only when it moved less than 0.1 % over the last
-* 100 us and lies within 0.5..2x the code's nominal I0.
+* I0 is the mean of IB1, IBF and IBS/2.5 at 400 us; printed only when it moved less than 0.1 %
+* over the last 100 us and lies within 0.5..2x the code's nominal I0.
 foreach code 0 1 2 3 4 5 6 7
   let b0 = $code - 2*floor($code/2)
   let b1 = floor($code/2) - 2*floor($code/4)
@@ -187,7 +189,7 @@ foreach code 0 1 2 3 4 5 6 7
   let tend = time[length(time)-1]
   if tend > 0.999*400e-6
     let inom = 0.25e-6*(7 + 3*$code)/7
-    let isum = i(va1) + i(va2) + i(va3)
+    let isum = i(va1) + i(vaf) + i(vas)/2.5
     let k = length(time) - 1
     let iend = isum[k]/3
     let win = time ge 300e-6
@@ -215,7 +217,7 @@ foreach tc -40 85
   tran 0.1u 400u 0 2u
   let tend = time[length(time)-1]
   if tend > 0.999*400e-6
-    let isum = i(va1) + i(va2) + i(va3)
+    let isum = i(va1) + i(vaf) + i(vas)/2.5
     let k = length(time) - 1
     let iend = isum[k]/3
     let win = time ge 300e-6

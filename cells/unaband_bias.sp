@@ -1,33 +1,4 @@
-* unaband_bias: UNABAND bias - weak-inversion beta multiplier with start-up, TUNE<2:0> mirror,
-* three matched I0 outputs.
-*
-* Ports: VDD VSS supply (1.62-1.98 V); TUNE0..TUNE2 0/VDD logic inputs (weights 3, 6, 12 units);
-*        IB1 IB2 IB3 each SOURCES I0 from a pfet into the cell's nfet diode (pin at 0.4-0.9 V).
-*
-* Beta multiplier: M1 (7 units, diode) and M2 (K = 8 times M1) on one gate NB, R (res_high_po) under
-* M2, bulks at VSS; M3/M4 force equal currents. In weak inversion, with the bulk at VSS,
-*   Iref = (n_s/n_b) * VT * ln K / R
-* n_s = subthreshold swing factor, n_b = body-effect factor; in this kit's nfet_01v8 n_s/n_b is
-* about 1.27 (not 1), so R is 265 kOhm for Iref = 0.25 uA at 27 C (UNABAND bias cell design
-* notes, section Equations).
-* TUNE mirror: NB drives units of Iref/7: base 7 units plus 3, 6 and 12 switched units, summed into
-* the pfet diode P0:  I0(code) = Iref * (7 + 3*code) / 7  = 0.250 ... 1.000 uA at codes 0..7.
-* P1..P3 copy I0 to IB1..IB3.
-* Units of the nfet mirror: W/L = 9/8 each, identical everywhere (M1, M2, base, bits, replicas),
-* so the code ratio and I0(0)/Iref are set by unit counts alone. A group of units is one instance
-* with m = mult = count (its mismatch drawn for the group's whole area); groups that must
-* mismatch independently (M1, base, each bit, P0..P3) are separate instances.
-* Drain voltages: the switches double as cascodes whose gate high level is VC = V(NB) + Vgs(switch
-* unit), so every unit drain sits at about V(NB), the same VDS as the diode M1; M2 has the same
-* cascode. Where PI is below that (ss, -40 C, 1.62 V) the switch simply sits in triode.
-* pfets on DC gates are W/L = 143/3.5 (500 um^2): in this kit's L = 2-4 um bin they give 0.5 %
-* output-current change for a pin swing of 0.4-0.9 V, against 2-4.5 % at L = 6-20 um.
-*
-* Supply current of the cell itself, outputs excluded: M3 + M4 (2 Iref) + VC branch (Iref/7)
-* + P0 (I0) + start-up detector (pA at tt, 14 nA at ff 85 C 1.98 V): 1.11 uA at tt TUNE=3
-* (tb_bias idd_self_ua), 1.54 uA at tt TUNE=7 (UNABAND bias cell design notes, section Results).
-*
-* Every transistor: W and L in um; as/ad = 0.29 um x W, ps/pd = 2 (W + 0.29) um per finger.
+* unaband_bias: weak-inversion beta multiplier with start-up and the TUNE<2:0> mirror
 
 .subckt unaband_bias VDD VSS TUNE0 TUNE1 TUNE2 IB1 IBF IBS
 
@@ -37,8 +8,9 @@ XM2 NK NB RS VSS sky130_fd_pr__nfet_01v8 w=9 l=8 m=56 mult=56 ad=2.61 as=2.61 pd
 XC2 PB VC NK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=56 mult=56 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; cascode at switch-unit density: holds M2's drain near V(NB) = VDS of M1, so K does not move with VDD
 XM3 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=143 l=3.5 ad=41.5 as=41.5 pd=286.6 ps=286.6 ; pfet diode of the 1:1 loop mirror; 500 um^2, L in the 2-4 um bin for output resistance; Vsg 1.02 V at ss -40 C
 XM4 NB PB VDD VDD sky130_fd_pr__pfet_01v8 w=143 l=3.5 ad=41.5 as=41.5 pd=286.6 ps=286.6 ; copy of M3 into M1; a 1 % M3/M4 error moves Iref 0.5 % (inside ln K)
-* R = 5 x 53 kOhm = 265 kOhm at 27 C (258 k at -40 C, 274 k at 85 C, tt): 0.69 um wide (a kit width),
-* 111.5 um (162 squares) per segment; its mismatch is common to all three outputs
+* In this kit's nfet_01v8 the beta multiplier gives Iref = (n_s/n_b) VT ln K / R with n_s/n_b about
+* 1.27, not 1, so R is 265 kOhm for Iref = 0.25 uA at 27 C. The conveyors' RX carries the same
+* factor, so f0 still follows only R and C. Five segments of 111.5 um at the kit's width of 0.69 um.
 XR1 RS R1 VSS sky130_fd_pr__res_high_po w=0.69 l=111.5
 XR2 R1 R2 VSS sky130_fd_pr__res_high_po w=0.69 l=111.5
 XR3 R2 R3 VSS sky130_fd_pr__res_high_po w=0.69 l=111.5
@@ -59,6 +31,8 @@ XS3 PB ST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 p
 XS4 PI ST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; second kicker on PI: the TUNE mirror node starts from below, where its diode charges it in about a microsecond, not from VDD, where I0 alone slews 5.6 pF
 
 *** TUNE mirror: units (gate NB) with switch-cascodes into the summing node PI
+* Every nfet unit is 9/8, so K, the code weights and I0(0)/Iref are counts. Groups that must
+* mismatch independently (M1, base, each bit, each pfet copy) are separate instances.
 XB0 DB NB VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=8 m=7 mult=7 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; base, 7 units = Iref; 504 um^2 like M1
 XT0 DT0 NB VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=8 m=3 mult=3 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; TUNE0 bit, 3 units
 XT1 DT1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=8 m=6 mult=6 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; TUNE1 bit, 6 units
@@ -81,7 +55,7 @@ XI2P G2B TUNE2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd
 XJ2N G2 G2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; driver of XW2's gate
 XJ2P G2 G2B VC VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; driver pfet sourced from VC
 
-*** I0 reference (one branch) and its three copies
+*** I0 reference and its copies
 XP0 PI PI VDD VDD sky130_fd_pr__pfet_01v8 w=143 l=3.5 ad=41.5 as=41.5 pd=286.6 ps=286.6 ; I0 reference diode; 500 um^2; Vsg 1.09 V at ss -40 C TUNE=7 leaves 0.53 V for switch and unit
 XP1 IB1 PI VDD VDD sky130_fd_pr__pfet_01v8 w=143 l=3.5 ad=41.5 as=41.5 pd=286.6 ps=286.6 ; IB1 copy, 500 um^2: sigma(I)/I about 0.5-0.6 % (30-sample spread); separate instance
 XPF IBF PI VDD VDD sky130_fd_pr__pfet_01v8 w=143 l=3.5 ad=41.5 as=41.5 pd=286.6 ps=286.6 ; IBF copy for the input stage, as IB1

@@ -2,7 +2,7 @@
 .subckt unaband_buffer VDD VSS ZIN OUTC OUT NB
 
 * cascode bias
-XMBC VBC NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; 0.5 I0 for the cascode bias
+XMBC VBC NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 m=2 mult=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; 0.5 I0 for the cascode bias
 XMPC VBC VBC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=12 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; W/L 1/12 of the cascodes: VSG about 0.2 V above them
 
 * input, c' into NC, c into the output mirror
@@ -14,8 +14,8 @@ XMC2 N2 ZIN VDD VDD sky130_fd_pr__pfet_01v8 w=21 l=1.5 as=6.09 ad=6.09 ps=42.58 
 XMK2 NO VBC N2 VDD sky130_fd_pr__pfet_01v8 w=21 l=0.5 as=6.09 ad=6.09 ps=42.58 pd=42.58 ; cascode
 
 * output gain, outside the inductor loop
-XNO NO NO VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; c branch into an nfet diode
-XNO2 PO NO VSS VSS sky130_fd_pr__nfet_01v8 w=8.9 l=16 as=2.58 ad=2.58 ps=18.38 pd=18.38 ; 1.11:1
-XPO PO PO VDD VDD sky130_fd_pr__pfet_01v8 w=57 l=3.5 as=16.5 ad=16.5 ps=114.6 pd=114.6 ; pfet diode, 200 um2
-XPOUT OUT PO VDD VDD sky130_fd_pr__pfet_01v8 w=57 l=3.5 m=3 mult=3 as=16.5 ad=16.5 ps=114.6 pd=114.6 ; gain 3 = 1/r
+XNO NO NO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; c branch into an nfet diode
+XNO2 PO NO VSS VSS sky130_fd_pr__nfet_01v8 w=4.02 l=8 as=1.166 ad=1.166 ps=8.62 pd=8.62 ; 1.005:1 centres H0 over the corners on the extraction
+XPO PO PO VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 ; pfet diode
+XPOUT OUT PO VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 m=3 mult=3 as=5.8 ad=5.8 ps=40.58 pd=40.58 ; gain 3 = 1/r
 .ends unaband_buffer

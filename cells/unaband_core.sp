@@ -4,29 +4,23 @@
 .subckt unaband_core VDD VSS VMID IN OUT IB1
 
 * sink reference
-XMB IB1 IB1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; unit I0: every sink of the core copies this diode
+XMB IB1 IB1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 m=4 mult=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; sink reference, four units of 2/16: every sink of the core is a count of this unit, one W/L bin
 
 * conveyor 1: follower and its X sink
-XMS1 IN IB1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; X1 sink I0
+XMS1 IN IB1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 m=4 mult=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; X1 sink I0
 XMX1 D1 NC IN VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 ; follower as conveyor 2's
 XMP1 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=2 as=3.625 ad=3.625 ps=25.58 pd=25.58 ; mirror a's diode alone: VDS of MX1 as MX2's
 
 XCV2 VDD VSS VMID IN ZIN IB1 unaband_cccii
 XBUF VDD VSS ZIN NC OUT IB1 unaband_buffer
-XMS3 NC IB1 VSS VSS sky130_fd_pr__nfet_01v8 w=9.75 l=16 as=2.8275 ad=2.8275 ps=20.08 pd=20.08 ; NC sink I3 = 1.22 I0
+XMS3 NC IB1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 m=5 mult=5 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; NC sink I3 = 1.25 I0, about I0/beta
 
 * lead zero
 XMZP ZR ZR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; W/L 1: into moderate inversion with code, as the loop mirrors
-XMZN ZR IB1 VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=16 as=1.624 ad=1.624 ps=11.78 pd=11.78 ; k = 0.7
+XMZN ZR IB1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 m=3 mult=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; k = 0.75
 
 * C1 and C2
 XC1A NC VSS sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2 ; C1, unit 1 of 2
 XC1B NC ZR sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2 ; C1, unit 2 of 2, on the zero's diode
 XC2 IN VSS sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2 m=50 mult=50 ; C2, 50 units
-
-* estimated wire loads until the core is drawn
-CWIN IN VSS 0.5p
-CWNC NC VSS 0.1p
-CWOUT OUT VSS 0.5p
-CWZIN ZIN VSS 20f
 .ends unaband_core

@@ -1,0 +1,415 @@
+"""Drawn core of UNABAND: writes build/layout/unaband_core.gds and layout/unaband_core.png."""
+
+import os
+import struct
+import zlib
+from collections import defaultdict
+
+import klayout.db as db
+import klayout.lay as lay
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+GDS = os.path.join(HERE, "..", "build", "layout", "unaband_core.gds")
+PNG = os.path.join(HERE, "unaband_core.png")
+LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20), "capm": (89, 44),
+}
+CUTS = {"licon": (170, 170), "mcon": (170, 190), "via1": (150, 170), "via2": (200, 200),
+        "via3": (200, 200), "via4": (800, 800)}
+
+# All coordinates in nm, on the 5 nm grid.
+SD, OPEN = 330, 300            # contacted and bare source/drain lengths
+ENDCAP, HEAD = 130, 350        # poly past the diffusion; gate contact row from the diffusion edge
+UNIT, GAP = 23200, 2000        # MIM unit and the space between units
+PITCH = UNIT + GAP
+X0 = 3000
+
+shapes = defaultdict(db.Region)
+labels = []
+
+
+def grid(value):
+    return int(value) // 5 * 5
+
+
+def box(name, x0, y0, x1, y1):
+    shapes[name].insert(db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def cuts(name, x0, y0, x1, y1):
+    """Cuts spread evenly over a box."""
+    size, space = CUTS[name]
+    nx, ny = max(1, (x1 - x0 + space) // (size + space)), max(1, (y1 - y0 + space) // (size + space))
+    ox = x0 + grid((x1 - x0 - nx * size - (nx - 1) * space) / 2)
+    oy = y0 + grid((y1 - y0 - ny * size - (ny - 1) * space) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            x, y = ox + i * (size + space), oy + j * (size + space)
+            box(name, x, y, x + size, y + size)
+
+
+def cut(name, x, y):
+    half = CUTS[name][0] // 2
+    box(name, x - half, y - half, x + half, y + half)
+
+
+# devices
+
+class Mos:
+    """Gates on one diffusion. parts alternate source/drain nets (None: bare) and gates
+    (length, net, side of the gate contact). Source/drain contacts are met1 stripes."""
+
+    def __init__(self, x, y, w, parts, implant, top_head=None):
+        self.y0, self.y1 = y, y + w
+        self.top_head, self.bottom_head = top_head or self.y1 + HEAD, self.y0 - HEAD
+        self.sd, self.gates = [], []
+        for part in parts:
+            if isinstance(part, tuple):
+                self.gates.append((x, x + part[0], *part[1:]))
+                x += part[0]
+            else:
+                self.sd.append((x, x + (SD if part else OPEN), part))
+                x += SD if part else OPEN
+        self.x0, self.x1 = self.sd[0][0], x
+        box("diff", self.x0, self.y0, self.x1, self.y1)
+        box(implant, self.x0 - 125, self.y0 - 125, self.x1 + 125, self.y1 + 125)
+        for x0, x1, net in self.sd:
+            if net:
+                cuts("licon", x0 + 80, self.y0 + 100, x1 - 80, self.y1 - 100)
+                box("li", x0 + 80, self.y0 + 20, x1 - 80, self.y1 - 20)
+                cuts("mcon", x0 + 80, self.y0 + 110, x1 - 80, self.y1 - 110)
+                box("met1", x0 + 20, self.y0 + 80, x1 - 20, self.y1 - 80)
+        for x0, x1, net, side in self.gates:
+            head = self.top_head if side == "top" else self.bottom_head
+            box("poly", x0, min(head - 165, self.y0 - ENDCAP), x1, max(head + 165, self.y1 + ENDCAP))
+            cuts("licon", x0 + 80, head - 85, x1 - 80, head + 85)
+            box("npc", x0 - 20, head - 185, x1 + 20, head + 185)
+
+    def pins(self, net):
+        return [(x0 + x1) // 2 for x0, x1, name in self.sd if name == net]
+
+    def gate_x(self, index):
+        return grid(sum(self.gates[index][:2]) / 2)
+
+
+def head_bar(first, last, y, metal=True):
+    """li1 (and met1) strap over the gate contacts from gate first to gate last."""
+    x0, x1 = first[0], last[1]
+    box("li", x0, y - 165, x1, y + 165)
+    if metal:
+        cuts("mcon", x0 + 100, y - 85, x1 - 100, y + 85)
+        box("met1", x0, y - 145, x1, y + 145)
+
+
+def tap(x0, y0, x1, y1, contacts=None):
+    box("tap", x0, y0, x1, y1)
+    cx0, cy0, cx1, cy1 = contacts or (x0, y0, x1, y1)
+    cuts("licon", cx0 + 120, cy0 + 120, cx1 - 120, cy1 - 120)
+    if cy1 - cy0 < cx1 - cx0:
+        box("li", cx0 + 40, cy0 + 120, cx1 - 40, cy1 - 120)
+    else:
+        box("li", cx0 + 120, cy0 + 40, cx1 - 120, cy1 - 40)
+
+
+# wiring: each row drops met1 into the channel below it, a channel holds one met2 track
+# a net, and met3 risers join the channels and climb to the capacitor array
+
+class Channel:
+    def __init__(self, y, nets, power=()):
+        self.y, self.width, self.xs = {}, {}, defaultdict(list)
+        y += 400
+        for net in nets:
+            self.width[net] = 1000 if net in power else 400
+            self.y[net] = y + self.width[net] // 2
+            y += self.width[net] + 400
+        self.top = y
+
+    def drop(self, net, x, y_from, width=290):
+        y = self.y[net]
+        box("met1", x - width // 2, y - 200, x + width // 2, y_from)
+        cut("via1", x, y)
+        self.xs[net].append(x)
+
+    def finish(self):
+        for net, xs in self.xs.items():
+            half = self.width[net] // 2
+            box("met2", min(xs) - 400, self.y[net] - half, max(xs) + 400, self.y[net] + half)
+
+    def label(self, net, text=None):
+        labels.append(((69, 5), text or net, min(self.xs[net]), self.y[net]))
+
+
+def riser(net, x, channels, y_top=None):
+    ys = [channel.y[net] for channel in channels if net in channel.y]
+    box("met3", x - 250, min(ys) - 250, x + 250, y_top or max(ys) + 250)
+    for channel in channels:
+        if net in channel.y:
+            cut("via2", x, channel.y[net])
+            channel.xs[net].append(x)
+
+
+def ptap_row(x0, x1, y, channel):
+    tap(x0, y, x1, y + 410)
+    box("psdm", x0 - 125, y - 125, x1 + 125, y + 535)
+    cut("mcon", x0 + 485, y + 205)
+    channel.drop("VSS", x0 + 485, y + 350)
+
+
+def place(x, y, specs, implant, channel, gap=400, top_head=None):
+    """Devices (width, parts) side by side from x; every contacted source/drain drops into the channel."""
+    row = []
+    for w, parts in specs:
+        row.append(Mos(x, y, w, parts, implant, top_head))
+        x = row[-1].x1 + gap
+    for device in row:
+        for x0, x1, net in device.sd:
+            if net:
+                channel.drop(net, (x0 + x1) // 2, y + 200)
+    return row
+
+
+def gate_drop(channel, device, index=0):
+    channel.drop(device.gates[index][2], device.gate_x(index), device.top_head, 300)
+
+
+# the sinks: every sink of the core is a count of MB's 2/16 unit, so all 20 units form one group
+# in two rows, each pair of units symmetric about the group's centre, with dummies at the ends.
+# XMS3 and XMZN have odd counts: their odd units share the centre column, one in each row.
+DRAIN = {"XMB": "IB1", "XMS1": "IN", "XCV2.XMS": "IN", "XMS3": "NC", "XMZN": "ZR", "XBUF.XMBC": "VBC", "dummy": "VSS"}
+SINKS = [["dummy", "dummy", "XBUF.XMBC", "XMS1", "XMS3", "XMB", "XMS3", "XMB", "XMZN", "XMS3", "XMS1", "XCV2.XMS", "dummy"],
+         ["dummy", "XCV2.XMS", "XMS1", "XMS3", "XMZN", "XMB", "XMZN", "XMB", "XMS3", "XMS1", "XBUF.XMBC", "dummy", "dummy"]]
+
+
+def sink_row(names, channel):
+    y_tap = channel.top + 600
+    specs = [(2000, ["VSS", (16000, "VSS" if name == "dummy" else "IB1", "top"), DRAIN[name]]) for name in names]
+    row = place(X0, y_tap + 910, specs, "nsdm", channel)
+    active = [n for n, name in enumerate(names) if name != "dummy"]
+    for first, last in ((0, active[0] - 1), (active[0], active[-1]), (active[-1] + 1, len(row) - 1)):
+        head_bar(row[first].gates[0], row[last].gates[0], row[0].top_head)
+    gate_drop(channel, row[0])
+    gate_drop(channel, row[-1])
+    gate_drop(channel, row[names.index("XMB")])
+    ptap_row(X0 - 1000, row[-1].x1 + 1000, y_tap, channel)
+    return row
+
+
+ch4 = Channel(1000, ["VSS", "IN", "NC", "ZR", "VBC", "IB1"], power=["VSS"])
+row = sink_row(SINKS[1], ch4)
+ch3 = Channel(row[0].top_head + 1200, ["VSS", "IN", "NC", "ZR", "VBC", "IB1"], power=["VSS"])
+row = sink_row(SINKS[0], ch3)
+
+# p-row in one n-well inside an n-tap ring, n-row beside it, both over one channel. Every finger
+# is as wide as its schematic device, or at least 7 um where that is wider: the kit's models are
+# binned by the finger's W and vary with it inside a bin.
+ch1 = Channel(row[0].top_head + 1200, ["VSS", "IN", "VMID", "D1", "D", "E", "ZIN", "NO", "PO", "OUT", "N0", "N1", "N2",
+                                       "NC", "VBC", "ZR", "VDD"], power=["VSS", "VDD"])
+y_ring = ch1.top + 800
+y_row = y_ring + 1110
+
+# the output mirror, XPO in the middle of XPOUT's six fingers
+parts = ["OUT"]
+for drain in ("VDD", "OUT", "VDD", "PO", "VDD", "OUT", "VDD", "OUT"):
+    parts += [(2000, "PO", "top"), drain]
+output = place(X0, y_row, [(10000, parts)], "psdm", ch1)[0]
+head_bar(output.gates[0], output.gates[-1], output.top_head)
+gate_drop(ch1, output, 3)
+
+# the lead zero's diode XMZP and the cascode bias diode XBUF.XMPC
+specs = [(2000, ["VDD", (2000, "ZR", "top"), "ZR"]), (1000, ["VDD", (12000, "VBC", "top"), "VBC"])]
+diodes = place(output.x1 + 2000, y_row, specs, "psdm", ch1, 2000)
+for device in diodes:
+    head_bar(device.gates[0], device.gates[0], device.top_head)
+    gate_drop(ch1, device)
+
+# the buffer's mirror, each branch in two fingers with its cascode stacked on it: c and c' as
+# C1 C2 C2 C1, C0 beside. The nodes between mirror and cascode are contacted and tied, since
+# a branch's two fingers would otherwise be two series pairs where the schematic has one.
+specs = [(w, ["VDD", (1500, "ZIN", "top"), inner, (500, "VBC", "bottom"), drain])
+         for w, inner, drain in ((10000, "N0", "ZIN"), (13100, "N1", "NC"), (10500, "N2", "NO"),
+                                 (10500, "N2", "NO"), (13100, "N1", "NC"), (10000, "N0", "ZIN"))]
+stacks = place(diodes[-1].x1 + 2000, y_row, specs, "psdm", ch1, 600, y_row + 13100 + HEAD)
+head_bar(stacks[0].gates[0], stacks[-1].gates[0], stacks[0].top_head)
+gate_drop(ch1, stacks[0])
+x = stacks[-1].x1 + 500
+head_bar(stacks[0].gates[1], (x, x + 165), stacks[0].bottom_head, metal=False)
+cut("mcon", x, stacks[0].bottom_head)
+ch1.drop("VBC", x, stacks[0].bottom_head + 145)
+
+# mirror a (XCV2.XMP1, XMP2) beside conveyor 1's diode XMP1
+specs = [(12500, ["VDD", (2000, gate, "top"), drain]) for gate, drain in (("D1", "D1"), ("D", "D"), ("D", "E"))]
+mirror_a = place(x + 1500, y_row, specs, "psdm", ch1)
+head_bar(mirror_a[0].gates[0], mirror_a[0].gates[0], mirror_a[0].top_head)
+head_bar(mirror_a[1].gates[0], mirror_a[2].gates[0], mirror_a[1].top_head)
+gate_drop(ch1, mirror_a[0])
+gate_drop(ch1, mirror_a[1])
+
+# n-tap ring around the p-row's well
+x_left, x_right = X0 - 1500, mirror_a[-1].x1 + 1500
+y_top = max(device.top_head for device in [output, *stacks, *mirror_a, *diodes]) + 165 + 600
+for x0, y0, x1, y1 in ((x_left, y_ring, x_right, y_ring + 410), (x_left, y_top, x_right, y_top + 410),
+                       (x_left, y_ring, x_left + 410, y_top + 410), (x_right - 410, y_ring, x_right, y_top + 410)):
+    side = x1 - x0 == 410
+    tap(x0, y0, x1, y1, (x0, y_ring + 410, x1, y_top) if side else None)
+    box("nsdm", x0 - 125, y0 - 125, x1 + 125, y1 + 125)
+    if side:
+        box("li", x0 + 120, y0 + 120, x1 - 120, y1 - 120)
+box("nwell", x_left - 180, y_ring - 180, x_right + 180, y_top + 590)
+cut("mcon", x_left + 700, y_ring + 205)
+ch1.drop("VDD", x_left + 700, y_ring + 350)
+
+# n-row: mirror b, the followers (ABBA) and the output-gain mirror
+y_tap = ch1.top + 600
+y_row = y_tap + 910
+specs = [(2000, ["VSS", (8000, "E", "top"), "E"]), (2000, ["VSS", (8000, "E", "top"), "ZIN"])]
+mirror_b = place(x_right + 3000, y_row, specs, "nsdm", ch1)
+head_bar(mirror_b[0].gates[0], mirror_b[1].gates[0], mirror_b[0].top_head)
+gate_drop(ch1, mirror_b[0])
+parts = ["D1", (1000, "NC", "top"), "IN", (1000, "VMID", "top"), "D", (1000, "VMID", "top"), "IN", (1000, "NC", "top"), "D1"]
+followers = place(mirror_b[-1].x1 + 2000, y_row, [(10000, parts)], "nsdm", ch1)[0]
+for first, last in ((0, 0), (1, 2), (3, 3)):
+    head_bar(followers.gates[first], followers.gates[last], followers.top_head)
+for index in (0, 1, 3):
+    gate_drop(ch1, followers, index)
+
+specs = [(4000, ["VSS", (8000, "NO", "top"), "NO"]), (4020, ["VSS", (8000, "NO", "top"), "PO"])]
+output_n = place(followers.x1 + 2000, y_row, specs, "nsdm", ch1, top_head=y_row + 4020 + HEAD)
+head_bar(output_n[0].gates[0], output_n[1].gates[0], output_n[0].top_head)
+gate_drop(ch1, output_n[0])
+
+ptap_row(mirror_b[0].x0 - 1000, output_n[-1].x1 + 1000, y_tap, ch1)
+
+# risers, each near its net's pins
+channels = [ch1, ch3, ch4]
+x_riser = {"NC": 80000, "VBC": 104000, "IB1": 110000, "ZR": 118000, "VSS": 200000}
+for net in ["VBC", "IB1"]:
+    riser(net, x_riser[net], channels)
+
+# capacitor array: C1's two units at the centre of C2's fifty, a ring of dummies around them.
+# Each top plate is reached by a cross of met4 over nine via3s: Magic counts met4 over a MIM
+# as overlap onto the bottom plate, so full met4 pads would add 4 % to every unit.
+y_zr = y_top + 1590
+y_in = y_zr + 1500
+y_nc = y_in + 2500
+ax, ay = 0, y_nc + 3000
+corners = {(1, 1), (1, 8), (7, 1), (7, 8)}
+
+
+def role(r, c):
+    if r in (0, 8) or c in (0, 9) or (r, c) in corners:
+        return "dummy"
+    return {(4, 4): "C1A", (4, 5): "C1B"}.get((r, c), "C2")
+
+
+def capm(r, c):
+    return ax + 1000 + c * PITCH, ay + 1000 + r * PITCH
+
+
+MID = UNIT // 2
+for r in range(9):
+    for c in range(10):
+        x, y = capm(r, c)
+        box("capm", x, y, x + UNIT, y + UNIT)
+        for k in range(5):
+            cut("via3", x + MID, y + 1600 + k * 5000)
+            cut("via3", x + 1600 + k * 5000, y + MID)
+        box("met4", x + MID - 250, y + 1350, x + MID + 250, y + UNIT - 1350)
+        box("met4", x + 1350, y + MID - 250, x + UNIT - 1350, y + MID + 250)
+        if role(r, c) == "dummy":
+            # top plate to the sheet just outside the unit, away from the array
+            dx, dy = (-1, 0) if c == 0 else (1, 0) if c == 9 else (0, -1) if r in (0, 1) else (0, 1)
+            cx, cy = x + MID, y + MID
+            ex, ey = cx + dx * (MID + 800), cy + dy * (MID + 800)
+            box("met4", min(cx, ex) - 500 * (dx == 0), min(cy, ey) - 500 * (dy == 0),
+                max(cx, ex) + 500 * (dx == 0), max(cy, ey) + 500 * (dy == 0))
+            for k in (-200, 200):
+                cut("via3", ex - dx * 300 + k * (dx == 0), ey - dy * 300 + k * (dy == 0))
+        if role(r, c) == "C2":
+            if role(r, c + 1) == "C2":
+                box("met4", x + UNIT - 1350, y + MID - 250, x + PITCH + 1350, y + MID + 250)
+            if role(r + 1, c) == "C2":
+                box("met4", x + MID - 250, y + UNIT - 1350, x + MID + 250, y + PITCH + 1350)
+
+# bottom plates: one VSS sheet, with C1B's plate an island on the lead zero's node ZR
+x, y = capm(4, 5)
+sheet = db.Region(db.Box(ax, ay, ax + 2000 + 10 * PITCH - GAP, ay + 2000 + 9 * PITCH - GAP))
+sheet -= db.Region(db.Box(x - 1400, y - 1400, x + UNIT + 1400, y + UNIT + 1400))
+sheet += db.Region(db.Box(x - 140, y - 600, x + UNIT + 140, y + UNIT + 140))
+shapes["met3"] += sheet
+cut("via2", x + 1000, y - 360)
+box("met2", x + 750, y_zr - 200, x + 1250, y - 110)
+box("met2", x_riser["ZR"] - 400, y_zr - 200, x + 1250, y_zr + 200)
+riser("ZR", x_riser["ZR"], channels, y_zr + 250)
+cut("via2", x_riser["ZR"], y_zr)
+
+# C1's top plates to NC on met5, down the middle
+x, y = capm(4, 4)
+x_mid, y_mid = x + PITCH - GAP // 2, y + MID
+box("met4", x + UNIT - 1350, y_mid - 1600, x + PITCH + 1350, y_mid + 1600)
+cuts("via4", x_mid - 400, y_mid - 1400, x_mid + 400, y_mid + 1400)
+box("met5", x_mid - 800, y_nc - 800, x_mid + 800, y_mid + 1600)
+box("met5", x_riser["NC"] - 800, y_nc - 800, x_mid + 800, y_nc + 800)
+cut("via4", x_riser["NC"], y_nc)
+box("met4", x_riser["NC"] - 700, y_nc - 700, x_riser["NC"] + 700, y_nc + 700)
+cut("via3", x_riser["NC"], y_nc)
+riser("NC", x_riser["NC"], channels, y_nc + 250)
+
+# C2's top plates to IN, down between two bottom dummies
+x, y = capm(1, 4)
+x_gap = x - GAP // 2
+box("met4", x_gap - 500, y_in - 500, x_gap + 500, y + MID + 250)
+cut("via3", x_gap, y_in)
+riser("IN", x_gap, channels, y_in + 250)
+riser("VSS", x_riser["VSS"], channels, ay + 500)
+
+for channel in channels:
+    channel.finish()
+
+# ports, and conveyor 1's mirror node D1 for the start-up bench's probe
+ch1.label("VDD")
+ch1.label("OUT")
+ch1.label("D1")
+ch1.label("VMID")
+ch4.label("VSS")
+ch4.label("IN")
+ch4.label("IB1")
+
+# output
+layout = db.Layout()
+layout.dbu = 0.001
+cell = layout.create_cell("unaband_core")
+for name, region in shapes.items():
+    if name in ("npc", "nsdm", "psdm"):
+        region = region.sized(200).sized(-200)
+    cell.shapes(layout.layer(*LAYERS[name])).insert(region.merged())
+for spec, text, x, y in labels:
+    cell.shapes(layout.layer(*spec)).insert(db.Text(text, x, y))
+off_grid = [name for name, region in shapes.items() for polygon in region.each() for point in polygon.each_point_hull()
+            if point.x % 5 or point.y % 5]
+if off_grid:
+    raise SystemExit(f"off the 5 nm grid: {sorted(set(off_grid))}")
+os.makedirs(os.path.dirname(GDS), exist_ok=True)
+layout.write(GDS)
+
+# picture, marked as made here
+view = lay.LayoutView()
+view.load_layout(GDS, True)
+view.load_layer_props(LYP)
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.max_hier()
+view.zoom_fit()
+view.save_image(PNG, 700, 800)
+with open(PNG, "rb") as file:
+    png = file.read()
+text = b"Comment\0Made by layout/core.py from build/layout/unaband_core.gds"
+chunk = struct.pack(">I", len(text)) + b"tEXt" + text + struct.pack(">I", zlib.crc32(b"tEXt" + text))
+with open(PNG, "wb") as file:
+    file.write(png[:-12] + chunk + png[-12:])
+bbox = cell.dbbox()
+print(f"unaband_core: {bbox.width():.2f} um x {bbox.height():.2f} um, {bbox.area():.0f} um2")

@@ -48,12 +48,60 @@ runs were plain ngspice decks with ideal I0 sources, in a scratch folder that is
 - Fix: longer b (8 um) and c' set from the measured DC ratios; the remaining spread leaves Q at
   2.18-2.83 with 30 samples at each corner, inside 1.8-3.2.
 
-### THD misses at every corner (design review, DR-1): first cut, no attempt yet
-- Failed: `thd` at TUNE=0 gives 3.63 % at tt, 5.09 % at ss_cold, 2.72 % at ff_hot, against 2 %;
-  almost all HD2, which halves at half amplitude.
-- Cause: the single-ended conveyor's exponential, THD about 0.2 Q Iin/I0, as DR-1 computed
-  (3.7, 5.3, 2.8 %).
-- Fix: not yet; the row is pending. The next issue's first attempt is the pseudo-differential core.
+### THD misses at every corner (design review, DR-1)
+- Failed: the first cut's `thd` at TUNE=0 gave 3.63 % at tt, 5.09 % at ss_cold and 2.72 % at
+  ff_hot against 2 %. It was almost all HD2, which halved at half amplitude.
+- Cause: the single-ended conveyor's exponential. THD is about 0.2 Q Iin/I0, as DR-1 computed
+  (3.7, 5.3 and 2.8 %).
+- Attempt 1, met: the input stage feeds the core a third of the input current (r = 0.328 at tt,
+  `tb_input` gain), and the output gain 1/r is taken outside the inductor loop. The c branch of
+  the buffer drives an nfet diode, and two mirrors (1.11 and 3) bring the output back to H0 = 1/2.
+  `thd` then reads 1.15 % at tt, 1.66 % at ss_cold and 0.83 % at ff_hot (`signoff sim
+  signoff/unaband.toml thd --corner C --at tune=0`, schematic netlists), about r times the first
+  cut's figures. The supply row holds with it (21.9 uA at ff_hot, `idd`). No further attempt was
+  needed, so the pseudo-differential core was not built.
+
+## Input stage (unaband_input, tb_input)
+
+### The first detector latched the precharge on
+- Failed: in the first stage the detector of the PIN precharge was an nfet on PIN against a pfet
+  pull-up one tenth the width of the reference. The operating point came out with the kicker
+  holding PIN at 0.45 V, the booster's output at 30 mV and the common gate off.
+- Cause: the pull-up of W = 1 um carried 0.42 of the 10 um reference's current, not 0.1, through
+  the narrow-width effect of this kit's pfet model, and beat the detector.
+- Fix: ratioed devices are whole units of one width. The detector itself was later replaced (see
+  the next notes).
+
+### A damping diode on the booster's output sank the loop
+- Failed: a diode-connected nfet from the booster's output B to PIN, meant to damp the stage's
+  resonance with C0, gave 19 to 45 kOhm at PIN at TUNE=0 (0.42/4 um) or, made 0.42/20 or two of
+  those in series to carry less, added 70 to 140 fF at B and left the resonance near 2.5 f0 with
+  a 27 % overshoot (`tb_input`, tt).
+- Cause: a narrow device's current does not follow its W/L in this kit, and a long one's gate area
+  sits on the loop's inner node.
+- Fix: no damping device. The booster XM3 is 3/0.3 um, whose output conductance (with the load's)
+  damps the resonance and scales with I0. At 47 pF the stage is flat within 3.8 % over f0/2 to
+  2 f0 and overshoots 4.5 % at tt.
+
+### A kicker straight into PIN overshot and recovered slowly
+- Failed: with C0 = 1 nF the bias, the stage's current and Id1 were within 5 % only after 140 to
+  250 us (`startup`, tt, ss_cold and ff_hot).
+- Cause: a detector on PIN must release the kick some 25 mV below PIN's level to be safe against
+  mismatch, and the stage then charges the rest through its common gate with only 1.5 I0 to spare
+  (0.27 uA at ss_cold, 90 us for 25 mV on 1 nF). A detector that released on the fold's current
+  was exact but late, because the output diode had to charge first; PIN overshot by 40 to 100 mV
+  and discharged through the 1 I0 sink.
+- Fix: the kicker sources into the common gate's drain (IBS), not into PIN, so that the stage's
+  own loop lands PIN. The detector compares the fold's current (a copy of the output diode) with
+  a pull-up of 0.03 I0, so the kick ends as soon as the fold carries current again.
+
+### A detector on the common gate's VDS latched
+- Failed: an nfet from KN to PIN with its gate on IBS (off while the common gate is in triode)
+  gave an operating point with PIN at 1.02 V, held there by the kicker, and the copy at 0.82 I0.
+- Cause: with PIN above IBS less a threshold the detector reads "slewing" whatever the cause; the
+  kicker then holds PIN high for good.
+- Fix: the fold-current detector above, whose only state with the kick on is the one where the
+  fold carries nothing.
 
 ## Benches
 
@@ -63,6 +111,12 @@ runs were plain ngspice decks with ideal I0 sources, in a scratch folder that is
   t = 0 and the operating point was trusted.
 - Cause: the order of .param lines. Found by the bias cell's designer in a copy of the deck.
 - Fix: both benches set `ramp=1` after the include; startup.dat now starts from 0 A.
+
+### The start-up bench rang at half its time step
+- Failed: at ss_cold the start-up bench read IBS 12 % and the copy 20 % off their final values at
+  1 ms, alternating from one time point to the next with every node still.
+- Cause: the trapezoidal rule's ringing on the input stage's current nodes.
+- Fix: `.option method=gear` in the start-up bench, as in tb_bias.
 
 ## Bias (unaband_bias, tb_bias)
 
@@ -108,3 +162,13 @@ runs were plain ngspice decks with ideal I0 sources, in a scratch folder that is
   cannot be evaluated takes its else branch.
 - Fix: `gt`/`lt` inside `let`; every check written so that figures print only in its true branch.
   The stray file was removed.
+
+### The TUNE mirror node slewed for 25 us at ss_cold
+- Failed: at ss_cold the bias outputs reached 5 % of their final value only 40 us after the end of
+  the ramp, and conveyor 1's current, which the core's tank then rings up, only after 111 us
+  (`startup`, 5.8 %).
+- Cause: the node PI starts at VDD with every pfet off, and I0 alone (0.18 uA) slews its 5.6 pF
+  (the gates of P0, P1, PF and PS) down by 0.8 V.
+- Fix: a second kicker XS4 on ST pulls PI low while the beta multiplier starts; from below, P0's
+  diode current brings PI up in about a microsecond. The bias now settles 24 to 37 us after the
+  start of the ramp, and every watched current by 45 us at ss_cold with 47 pF.
