@@ -7,7 +7,7 @@ VDD vdd 0 {vdd}
 
 * sink reference as the core's MB, fed the ideal code current
 IB vdd nb {i0}
-XMB nb nb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=16 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMB nb nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 m=4 mult=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * ZIN sunk by I0 and the AC test current, as conveyor 2's Z sinks it; OUTC held at VMID, near NC;
 * OUT into the fixture's nfet diode

@@ -7,7 +7,7 @@ VDD vdd 0 {vdd}
 
 * sink reference as the core's MB, fed the ideal code current
 IB vdd nb {i0}
-XMB nb nb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=16 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMB nb nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 m=4 mult=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * Y at VMID; X takes the AC test current and an ideal 0.5 I0 sink in place of the input stage's
 * copy, so that the follower carries I0 as in the core; Z held at 0.6 V, inside ZIN's range

@@ -1,43 +1,185 @@
-Second review of the plan
-=========================
+Design review
+=============
 
-Cases from a second review of the UNABAND plan, raised by reading the plan and the
-specification. Each case below held for the plan; with each, the shortest run that shows it,
-what was done, and where the project keeps it. Figures are from ``signoff run
-signoff/unaband.toml`` of 2026-12-24 (schematic netlists) unless a case names another run.
+This is the project's review table. It lists every finding of the reviews of the UNABAND plan:
+DR-1 to DR-5 from the first review, the two cases of the second review, and DR-6 to DR-11 from the
+review of the plan's version 3. Each row gives the failing case, its severity, the fix (or why
+there is none) and the test or run that covers it, with the figures that the run gave.
 
-Case 1: the loop mirrors set f0 and Q
--------------------------------------
+Severity is *high* when a binding row of the specification fails without the fix, *medium* when a
+project row or the margin of a binding row is at stake, and *low* otherwise.
 
-The plan held that mirrors a and b carry no matching burden. They do: conveyors 1 and 2 share
-IN, so Id1 = Is1 + Is2 - Id2, and the DC loop sets Id2 = I3/(a b c'). An error in a b c' moves
-Id1 by the same amount the other way, and f0 and Q follow sqrt(Id1). With small mirrors the
-worst sample starves conveyor 1.
+Runs
+----
 
-Shown by: the ``ac`` bench with 30 mismatch samples at ss_cold. A first core with 6-10 um2 loop
-mirrors and a loss follower (a conductance at IN whose current follows Id2, which raised the
-leverage to 1.42) gave Q down to 1.66; a scratch operating-point bench put sigma(Id2) at 7.6 %
-and sigma(Id1) at 14 %. A cascode that starved mirror b switched conveyor 1 off outright.
+Unless a row names another run, a figure comes from ``signoff run signoff/unaband.toml`` of
+2026-12-24 (run S), with the core drawn and extracted and the input stage and the bias as
+schematics, at the corners tt, ss_cold and ff_hot. Its table is ``build/signoff/unaband/spec/table.md``.
+Block-bench figures come from ``signoff sim signoff/unaband.toml BENCH --corner tt,ss_cold,ff_hot``
+of the same day (run B, schematic blocks, no mismatch), and the noise table from
+``signoff sim signoff/unaband.toml noise --at c0=2p,47p,1n --at tune=3`` (run N, extracted core).
 
-Done: the loop mirrors got matching area (a: 25 um2 pfets, b: 2/8 um nfets in moderate
-inversion, c': 31 and 39 um2 pfets; about 4 % sigma for a b c' at -40 C by the plan's
-mismatch figures), and the lag that this area adds is cancelled by a zero that tracks I0 (one
-of C1's two units on a pfet diode fed 0.7 I0), not by a conductance at IN. Result: Q 2.17-2.59
-over 100 samples at ss_cold (row ``q_cold_100``), 2.18-2.83 over 30 at each corner (row
-``q``); f0 at TUNE=3 with 30 samples 174-195 kHz at ss_cold, 231-252 kHz at tt, 303-326 kHz at
-ff_hot (row ``f0_tune3_mismatch``). Both project rows stay in the configuration.
+Table
+-----
 
-Case 2: the fixture leaves out the transducer
----------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 8 30 28
 
-The plan's fixture puts 100 MOhm and 2 pF on IN and assumes an isolating front end that neither
-the specification's four blocks nor the plan's cells contain. With a piezo's C0 = 1 nF straight
-on IN the tank detunes: f0 at TUNE=3 falls from 243 to 55.6 kHz at tt, Q rises to 7.1-8.0 and
-H0 falls to 0.33-0.37 (project row ``f0_tune3_transducer``, the fixture's ``c0`` set to 1 nF).
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by, with its result
+   * - DR-1
+     - THD at TUNE=0, 20 nA-peak at f0: the first cut gave 5.09 % at ss_cold, 3.63 % at tt and
+       2.72 % at ff_hot against 2 %, almost all HD2, as the exp-law estimate said (5.3, 3.7 and
+       2.8 %).
+     - high
+     - Attempt 1 of the THD path. The input stage feeds the core a third of the input current
+       (r = 0.328 at tt), and the output gain 1/r is taken outside the inductor loop. HD2 falls
+       by r. The pseudo-differential core was not needed.
+     - Row ``thd`` (``thd`` bench, every corner): 1.26 % tt, 1.76 % ss_cold, 0.94 % ff_hot, met.
+       The measurement refuses a run whose HD2 does not halve at half amplitude.
+   * - DR-2
+     - Excess phase of the loop nodes D2, E2 and ZIN makes the inductor lag and raises Q and H0
+       by 1/(1 - Q phi_e).
+     - high
+     - A lead zero that tracks I0. One of C1's two units sits on a pfet diode fed 0.75 I0, so
+       the lead and the lag both scale as 1/I0 against f0.
+     - ``tb_cccii`` (run B): the lags of D and E at each code's f0 are 1.5 to 2.3 and 1.5 to
+       2.9 degrees. ``tb_buffer`` (run B): the lag of the current into NC is 2.9 to 4.2 degrees.
+       Rows ``q`` and ``h0`` (8 codes, 30 samples, 3 corners): Q 2.10 to 2.80, H0 0.43 to 0.56,
+       met.
+   * - DR-3
+     - H0 under mismatch: the NC sink, the X sinks and c/c' set H0 = (c/c') I3/(Is1 + Is2), and
+       the plan had understated their spread.
+     - high
+     - Every sink of the core (the X sinks, the NC sink, the lead zero's feed and the cascode
+       bias) is a count of one 2/16 um unit and copies one diode on IB1. The layout draws the 20
+       units as one point-symmetric group, and c with c' as an interdigitated group.
+     - Row ``h0``, 30 samples at each corner: 0.432 to 0.564 against 0.4 to 0.6, met.
+   * - DR-4
+     - The follower's gate-to-source gain beta is about 0.82, not 1, so L = RX1 RX2 C1/beta and a
+       model without beta misses f0 by about 9 %.
+     - medium
+     - c' = 1.31 (about 1/beta with the sinks' Early offset) and I3 = 1.25 I0 restore L. The
+       model of the next issue carries beta.
+     - ``tb_cccii`` (run B): beta 0.822 at tt, 0.811 to 0.813 at ss_cold, 0.828 to 0.829 at
+       ff_hot. ``tb_buffer`` (run B): c' 1.293 to 1.296. Row ``model_f0`` is pending with the
+       model.
+   * - DR-5
+     - A bench could pass a broken circuit: one dead code among eight, a start-up device that
+       never releases, THD from numerical noise.
+     - high
+     - Any refusal makes the measurement exit non-zero and print nothing. All 8 codes must be
+       measured in order. A current that ends outside 0.5 to 2 times its nominal reads 100. THD
+       runs at reltol 1e-5 over whole periods, with a half-amplitude run whose HD2 must halve.
+     - ``tests/test_measure.py``, 223 tests, all passing. The start-up measurement now judges
+       each watched current against its own nominal (IB1, IBF, IBS, the copy and Id1).
+   * - Second review, case 1
+     - The loop mirrors a, b and c' set Id2 = I3/(a b c'), so their mismatch moves Id1 = Is1 +
+       Is2 - Id2 and with it f0 and Q; small mirrors starved conveyor 1.
+     - high
+     - The loop mirrors got matching area, and their lag is cancelled by the lead zero rather
+       than by a conductance at IN.
+     - Row ``f0_tune3_mismatch`` (30 samples, 3 corners): 167.3 to 329.8 kHz. Row
+       ``q_cold_100`` (100 samples, ss_cold): Q 2.10 to 2.54. Both met.
+   * - Second review, case 2
+     - The fixture left out the transducer: with a piezo's 1 nF straight on IN, f0 at TUNE=3 fell
+       to 55.6 kHz.
+     - high
+     - The specification's owner set the transducer (the specification, section on the
+       transducer): C0 = 47 pF nominal with 100 MOhm at PIN, 1 nF as robustness rows. UNABAND has
+       an isolating input stage as a fifth block, and every bench drives PIN through the
+       transducer.
+     - Row ``f0_tune3_transducer`` (C0 = 1 nF, tt): 238.9 kHz, met. Every system bench includes
+       the fixture with C0 = {c0}.
+   * - DR-6
+     - The output gain 1/r drawn from ZIN would add 0.03 to 0.05 rad of loop lag, moving Q and H0
+       by 7 to 15 %.
+     - high
+     - The gain is taken outside the loop: the c branch drives an nfet diode, and mirrors of
+       1.005 and 3 bring the output back to H0 = 1/2. ZIN's load is the first cut's.
+     - Rows ``q`` and ``h0`` as under DR-2. ``tb_buffer`` (run B): the output gain is 3.11 to
+       3.29 and lags 9 to 15 degrees at f0, outside the loop. The lag of the current into NC is
+       2.9 to 4.2 degrees, as with the first cut's buffer.
+   * - DR-7
+     - A cancelled standing current from the input stage leaves a DC error of several percent of
+       I0 at IN, which moves H0 and can switch conveyor 1 off.
+     - high
+     - The stage is biased in proportion to I0, and its copy (a third of its output diode, on
+       the output branch, 8/16 um units) is half of conveyor 2's X sink. No current is cancelled.
+     - Row ``input_copy`` (``tb_input``, 30 samples, 3 corners): the copy is 0.462 to 0.503 of
+       I0, design 0.5, met. Rows ``h0``, ``q``, ``f0_tune3_mismatch`` and ``q_cold_100`` as above.
+   * - DR-8
+     - Charging C0 at power-up (0.4 nC at 1 nF) keeps the filter off its operating point past
+       110 us, and a bench that watches only the bias passes.
+     - high
+     - A precharge kicker sources tens of microamperes into the common gate's drain while the
+       fold carries nothing, and the stage's own loop lands PIN. A second kicker in the bias
+       starts the TUNE mirror node from below.
+     - Rows ``startup`` (47 pF), ``startup_1n`` and ``startup_2n``, every corner: worst 0.0045 %,
+       0.065 % and 0.74 % at 110 us, met. The bench watches IB1, IBF, IBS, the copy and Id1.
+   * - DR-9
+     - The stage's resonance with C0 lifts H0 at the top codes.
+     - medium
+     - The stage's bias follows I0, so its resonance stays at the same multiple of f0 at every
+       code. The booster's output conductance damps it. No phase goal is set, since f0, Q and H0
+       are read from the magnitude.
+     - Row ``input_flat`` (C0 = 47 pF, every code): the transfer stays within 1.5 to 4.6 % of its
+       value at f0 over f0/2 to 2 f0, met. Row ``input_step``: overshoot 4.5 % at most with 47 pF
+       and 1 nF, met.
+   * - DR-10
+     - Scaling I0 and C alone meets THD only at 28 to 35 uA.
+     - low
+     - No fix needed: the path was dropped before any circuit, and attempt 1 met THD.
+     - Row ``idd`` (TUNE=7, 1.8 V, 27 C): 18.7 uA tt, 16.6 uA ss_cold, 21.8 uA ff_hot, met.
+   * - DR-11
+     - A 1 nF transducer turns the stage's voltage noise into tens of nA, more than the test
+       signal.
+     - medium
+     - The nominal transducer is micromachined (47 pF); a bulk piezo's 1 nF is a robustness
+       case whose noise is recorded, not promised.
+     - Run N, output noise over f0/2 to 2 f0 at TUNE=3 (table below). The stretch row ``noise``
+       misses (3.8 to 7.8 nA against 2 nA) and stays on the pending list.
 
-Not done: a current buffer that absorbs 1 nF needs an input impedance well under the 400 Ohm of
-1 nF at 400 kHz; a common-gate input at a few uA (10-30 kOhm) would need a boosting loop gain of
-several hundred at 400 kHz, which the 25 uA budget does not carry beside the filter, and it
-would be a fifth block that the specification does not list.
-The row stays in the configuration, failing, on the pending list, for the specification's
-owner to decide what the transducer equivalent circuit is and where its front end lives.
+Output noise against the transducer's C0
+----------------------------------------
+
+Run N, nA rms over f0/2 to 2 f0 at TUNE=3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - C0
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 2 pF
+     - 5.15
+     - 3.55
+     - 7.13
+   * - 47 pF
+     - 5.59
+     - 3.82
+     - 7.83
+   * - 1 nF
+     - 23.8
+     - 15.0
+     - 31.8
+
+The crossings of the corners that the ranges allow are in the project's corner crossings notes.
+
+What the reviews did not foresee
+--------------------------------
+
+- In this kit's nfet_01v8 the follower's source transconductance is 0.81 Id/VT, and the beta
+  multiplier carries the same factor (n_s/n_b = 1.27). f0 still follows R and C, but the
+  capacitor unit is 1.09 pF and R is 265 kOhm.
+- The kit's models are binned by width. A sink of 4 um beside a unit of 8 um gave 0.45 of the
+  unit's current, not 0.5, and a 1 um pull-up 0.42 of a 10 um reference, not 0.1. Ratioed devices
+  are now whole units of one width, and the layout draws fingers at the schematic's width.
+- The output gain's mirrors first sat at 800 um² on sub-microampere currents and lagged 30 to 46
+  degrees at f0, with their -3 dB point at 2 to 2.6 f0. Smaller mirrors (20/2 um pfets, 4/8 um
+  nfets) moved it well above the band at the cost of some H0 spread.

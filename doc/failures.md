@@ -61,6 +61,32 @@ runs were plain ngspice decks with ideal I0 sources, in a scratch folder that is
   cut's figures. The supply row holds with it (21.9 uA at ff_hot, `idd`). No further attempt was
   needed, so the pseudo-differential core was not built.
 
+### A sink of half width sank less than half
+- Failed: conveyor 2's X sink of 4/16 um, beside the 8/16 um sink reference, sank 0.42 to 0.47 I0
+  instead of 0.5 I0 (`tb_cccii`, idc 0.91 to 0.98).
+- Cause: the kit's models are binned by width, and 4 um and 8 um fall into different bins.
+- Fix: every sink of the core is a count of one 2/16 um unit (reference 4, X1 sink 4, X2 sink 2,
+  NC sink 5, lead zero 3, cascode bias 2). `tb_cccii` now reads idc 0.975 to 1.010.
+
+### The output gain lagged inside the band
+- Failed: the output gain's first mirrors (8/16 um nfets, 57/3.5 um pfets, about 1000 um² on
+  sub-microampere currents) lagged 30 to 46 degrees at f0, with their -3 dB point at 2 to 2.6 f0
+  (`tb_buffer`, lagout).
+- Cause: the gate area that matching asked for, on a current that falls to 0.2 uA at TUNE=0.
+- Fix: 4/8 um nfets and 20/2 um pfets. The lag at f0 is now 9 to 15 degrees (`tb_buffer`), and
+  H0's spread over 30 samples at ss_cold stayed at a sigma of about 0.019 (`ac`, schematic).
+
+### The drawn core read f0 8 % low and Q and H0 high
+- Failed: the first extraction gave f0 221 kHz at TUNE=3 against about 240 kHz on the schematic,
+  then Q 2.5 % and H0 6 % high (`tb_core` and `ac` on the extraction, tt).
+- Cause: Magic counts metal 4 over a MIM top plate as capacitance to its bottom plate, and full
+  metal-4 pads put 2.6 pF on IN. Fingers narrower than the schematic's devices fell into other
+  width bins. The loop nodes ZIN, D, E and D1 ran across the whole core.
+- Fix: a metal-4 cross over nine via3s on each unit; every finger at its device's width (at least
+  7 um where the device is wider); the p and n rows side by side over one wiring channel with the
+  loop nodes' risers beside their pins. The extraction now reads 244.5 kHz, Q 2.50 to 2.52 and H0
+  0.525 at tt, and the output mirror's ratio was trimmed from 1.03 to 1.005 to centre H0 on it.
+
 ## Input stage (unaband_input, tb_input)
 
 ### The first detector latched the precharge on
@@ -102,6 +128,20 @@ runs were plain ngspice decks with ideal I0 sources, in a scratch folder that is
   kicker then holds PIN high for good.
 - Fix: the fold-current detector above, whose only state with the kick on is the one where the
   fold carries nothing.
+
+## Layout (layout/core.py)
+
+### LVS: the cascode stacks and IB1 came apart
+- Failed: LVS counted 31 pfets against 13 and 16 nfets against 11.
+- Cause: the buffer's mirror and cascode fingers were drawn as islands with bare series nodes,
+  which LVS does not merge, and the second row of sinks had no riser for IB1.
+- Fix: contacted series nodes tied together per branch (N0, N1, N2), and an IB1 riser between the
+  two wiring channels.
+
+### DRC: li1 at the corners of the n-tap ring
+- Failed: 4 markers in KLayout's deck and 24 in Magic's (li.3).
+- Cause: the side strips' li1 stopped 0.16 um short of the top and bottom strips.
+- Fix: the side strips' li1 runs their full height.
 
 ## Benches
 
