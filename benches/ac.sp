@@ -1,7 +1,4 @@
-* UNABAND ac bench: small-signal current gain Iout/Iin of the whole filter at all 8 TUNE codes
-* (alterparam, one run, one mismatch sample). Writes ac.dat (frequency, code, Re H, Im H) for
-* unaband/measure.py, which prints f0_code<N>_khz, q and h0 once per code, f0_tune3_khz and
-* tune_ratio, and refuses the whole run unless all 8 codes are measured in order.
+* UNABAND ac bench: Iout/Iin of the whole filter at all 8 TUNE codes in one run
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/unaband.sp
 .param vdd=1.8 tune=0

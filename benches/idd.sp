@@ -1,8 +1,4 @@
-* UNABAND idd bench: supply current at TUNE={tune} from a transient (VDD ramps from 0 V in 10 us,
-* so no operating point is trusted), averaged over 200..300 us, after the bias has settled (the
-* startup bench shows it within 5 % by 100 us). The output current into the fixture's diode
-* comes from VDD and is counted; VMID and the TUNE levels are controlled sources that draw nothing
-* from VDD.
+* UNABAND idd bench: supply current at TUNE={tune}, from a transient after a supply ramp
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/unaband.sp
 .param vdd=1.8 tune=7

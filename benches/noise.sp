@@ -1,8 +1,4 @@
-* UNABAND noise bench: output noise current at TUNE={tune} (3 for the stretch row), from .noise.
-* The output current through VAMM is turned into a voltage by HSENSE (1 V/A), so the output
-* noise density in V/sqrt(Hz) reads as A/sqrt(Hz). An AC run first finds f0 = sqrt(fl*fh);
-* unaband/measure.py (mode noise) integrates the density over f0/2..2 f0 and prints out_noise_na.
-* The sparse solver is kept: KLU breaks .noise.
+* UNABAND noise bench: output noise current over f0/2..2 f0 at TUNE={tune}
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/unaband.sp
 .param vdd=1.8 tune=3
@@ -11,6 +7,7 @@ IIN 0 pin dc 0 ac 1
 XDUT vdd 0 vmid pin out tune0 tune1 tune2 unaband
 HSENSE nsense 0 VAMM 1
 RSENSE nsense 0 1g
+* The sparse solver is kept: KLU breaks .noise.
 .control
 set wr_vecnames
 set wr_singlescale

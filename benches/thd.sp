@@ -1,10 +1,4 @@
 * UNABAND thd bench: THD of the output current for a 20 nA-peak sine at f0, TUNE={tune}
-* (the locked row runs TUNE=0). An AC run finds f0 = sqrt(fl*fh) from the -3 dB points and H0;
-* then a transient at f0 with reltol 1e-5 and at most 1/200 of a period a step, 20 periods to
-* settle (more than 10 time constants 2Q/w0 at Q up to 3.2) and 20 to analyse; then the same
-* at half amplitude, whose HD2 must halve. unaband/measure.py (mode thd) reads thd.dat,
-* thd_half.dat and thd_meta.txt and prints thd_pct; it refuses a fundamental off H0*20 nA by
-* more than 20 %.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/unaband.sp
 .param vdd=1.8 tune=0 iamp=20n fsig=100k
@@ -24,6 +18,7 @@ meas ac fh when hm=h3 fall=1
 let f0 = sqrt(fl*fh)
 let tper = 1/f0
 let tstep = tper/200
+* 20 periods to settle (over 10 time constants 2Q/w0 at Q up to 3.2), 20 to analyse
 let tsettle = 20*tper
 let tstop = 40*tper
 echo "f0_hz = $&f0" > thd_meta.txt

@@ -11,11 +11,15 @@ XMS1 IN IB1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 m=4 mult=4 as=0.58 ad=0.58 
 XMX1 D1 NC IN VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 ; follower as conveyor 2's
 XMP1 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=2 as=3.625 ad=3.625 ps=25.58 pd=25.58 ; mirror a's diode alone: VDS of MX1 as MX2's
 
+* conveyor 2, the buffer and the NC sink
 XCV2 VDD VSS VMID IN ZIN IB1 unaband_cccii
 XBUF VDD VSS ZIN NC OUT IB1 unaband_buffer
 XMS3 NC IB1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 m=5 mult=5 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; NC sink I3 = 1.25 I0, about I0/beta
 
 * lead zero
+* One C1 unit sits on a pfet diode fed k I0, which puts a zero of lead w0 Rz C1B into the
+* integrator. The loop nodes' lag and this lead both scale as 1/I0 against f0, so one k cancels
+* the lag at every code.
 XMZP ZR ZR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; W/L 1: into moderate inversion with code, as the loop mirrors
 XMZN ZR IB1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 m=3 mult=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; k = 0.75
 

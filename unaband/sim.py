@@ -1,5 +1,7 @@
 """Run UNABAND's system benches in plain ngspice at one condition and print the five figures.
 
+The netlists are the schematics, with the transducer at PIN and the input stage.
+
     python3 -m unaband.sim --corner ss --temp -40 --vdd 1.62 --tune 7 [--out build/sim]
 
 Each bench deck in benches/ is copied into its own run folder with its kit line replaced by the
@@ -122,7 +124,7 @@ def main(argv=None):
     if not (f0 and len(qs) == 8 and len(hs) == 8 and thd and noise and "idd_ua" in res["idd"]):
         print("sim: a figure is missing from the runs in " + base, file=sys.stderr)
         return 1
-    print(f"# UNABAND at {args.corner}, {args.temp} C, {args.vdd} V, TUNE={tune}; runs in {base}")
+    print(f"# UNABAND at {args.corner}, {args.temp} C, {args.vdd} V, TUNE={tune}, schematic netlists; runs in {base}")
     print(f"f0_khz = {f0[0].split(' = ')[1]}")
     print(f"q = {qs[tune]}")
     print(f"h0 = {hs[tune]}")
