@@ -75,7 +75,7 @@ Table
      - Any refusal makes the measurement exit non-zero and print nothing. All 8 codes must be
        measured in order. A current that ends outside 0.5 to 2 times its nominal reads 100. THD
        runs at reltol 1e-5 over whole periods, with a half-amplitude run whose HD2 must halve.
-     - ``tests/test_measure.py``, 223 tests, all passing. The start-up measurement now judges
+     - ``tests/test_measure.py``, 225 tests, all passing. The start-up measurement now judges
        each watched current against its own nominal (IB1, IBF, IBS, the copy and Id1).
    * - Second review, case 1
      - The loop mirrors a, b and c' set Id2 = I3/(a b c'), so their mismatch moves Id1 = Is1 +

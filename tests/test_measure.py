@@ -292,6 +292,9 @@ def test_ac_one_dead_code_gives_nothing():
     (lambda b: [x[:19] for x in b], "19 rows, at least 20"),
     (lambda b: [x[::-1] for x in b], "out of order"),
     (lambda b: [np.vstack([x[:5], x[4:]]) for x in b], "duplicate point"),
+    (lambda b: b[:2] + [np.column_stack([b[2][:, 0], np.full(len(b[2]), 2.5), b[2][:, 2:]])] + b[3:],
+     "code 2.5 is not an integer"),
+    (lambda b: [np.vstack([np.r_[0.0, x[0, 1:]], x[1:]]) for x in b], "frequency must be positive"),
 ])
 def test_ac_structure_refusals(change, fragment):
     freqs, _ = GRIDS["coarse"]

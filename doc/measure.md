@@ -126,8 +126,9 @@ current) and in memory, printed with ngspice's 9 digits. The command line adds 1
 | a Gaussian bump on a grid point, the worst placed in each of five columns | settle_pct | 1e-6 relative; finals 1e-9 |
 | a dead (12 pA), reversed, or runaway current, each against its own nominal (e.g. 2.5 × I0 reads 100 at scale 1, 1 × I0 at scale 2.5) | settle_pct | exactly 100 |
 
-Each refusal class above is a committed case under `tests/cases/garbled/` (its `expect.txt`
-names the mode and a piece of the message) and is checked for exit 2, one stderr line and an
-empty stdout; zero-byte files, a missing DIR and bad arguments are checked in a temporary
+Each refusal class above is tested. Most are committed cases under `tests/cases/garbled/` (each
+`expect.txt` names the mode and a piece of the message), checked for exit 2, one stderr line and
+an empty stdout. A code that is not an integer, a frequency that is not positive and a sweep too
+coarse for its peak are tested on arrays only; zero-byte files, a missing DIR and bad arguments are checked in a temporary
 folder. Tests that fail are never removed: they are listed in `tests/misses.md` and run as
 strict expected failures.
