@@ -18,7 +18,7 @@ XLOAD outd outd 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=2
 XDUT vdd 0 zin outc out nb unaband_buffer
 
 * Per code, from the code's I0 and its typical f0 = 111 kHz (7 + 3 code)/7:
-*   cp_dc_code<N>, gout_dc_code<N>   DC gains c' = I(OUTC)/I(ZIN) and, design 3.5, I(OUT)/I(ZIN)
+*   cp_dc_code<N>, gout_dc_code<N>   DC gains c' = I(OUTC)/I(ZIN) and I(OUT)/I(ZIN), design about 3.2
 *   cp_ac_code<N>, gout_ac_code<N>   the same gains at 10 kHz
 *   lagc_deg_code<N>     phase lag of the OUTC current at f0 (a loop node)
 *   lagout_deg_code<N>   phase lag of the OUT current at f0 (outside the loop)
