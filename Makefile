@@ -4,6 +4,11 @@
 #   make layout                                   draws the core: build/layout/unaband_core.gds
 #   make blocks                                   block benches at tt
 #   make crossings                                block and system benches at the corner crossings
+#   make flow                                     the TUNE register's OpenROAD flow: slack and violations
+#   make logic                                    the TUNE register's reset test and its bench around the model
+#   make model [CORNER=tt TEMP=27 VDD=1.8]         compiles the Verilog-A model and fits it at one corner
+#   make budget                                   the model's error budget: doc/budget.csv
+#   make record                                   the last sign-off run's figures: doc/signoff-figures.csv
 #   make test                                     measurement tests, the layout, then the sign-off
 CORNER ?= tt
 TEMP   ?= 27
@@ -11,7 +16,7 @@ VDD    ?= 1.8
 TUNE   ?= 3
 PYTHON ?= python3
 
-.PHONY: sim blocks crossings test pytest signoff layout model budget datasheet
+.PHONY: sim blocks crossings test pytest signoff layout rtl model budget record datasheet
 sim:
 	$(PYTHON) -m unaband.sim --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --tune $(TUNE)
 
@@ -24,7 +29,7 @@ blocks: layout
 crossings: layout
 	signoff sim benches/crossings.toml tb_cccii tb_buffer tb_bias tb_input ac thd startup --out build/crossings
 
-test: pytest layout signoff
+test: pytest layout rtl signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -37,10 +42,36 @@ signoff:
 	signoff run signoff/core.toml
 	signoff run signoff/unaband.toml
 
-# Not built yet: each fails, naming its item on signoff/pending.
+# The TUNE register for Icarus and d_cosim
+rtl: build/rtl/unaband_tune.vvp
+
+build/rtl/unaband_tune.vvp: rtl/unaband_tune.sv benches/unaband_tune_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s unaband_tune_cosim -o $@ $^
+
+# The TUNE register's reset test in Icarus and its self-checking bench around the model
+.PHONY: logic
+logic:
+	$(PYTHON) -m unaband.logic
+
+# The TUNE register on sky130hd, routed and timed: build/flow
+.PHONY: flow
+flow:
+	flow/run.sh
+
+# The Verilog-A model: build/model/unaband.osdi, and its parameters fitted at one corner on the
+# schematics, build/model/<corner>_<temp>C_<vdd>V/fit/unaband.mod
 model:
-	@echo "make model: not built yet (signoff/pending: model)"; exit 1
+	$(PYTHON) -m model.fit --corner $(CORNER) --temp $(TEMP) --vdd $(VDD)
+
+# The model's error budget over the corners, codes and temperatures: doc/budget.csv
 budget:
-	@echo "make budget: not built yet (signoff/pending: budget)"; exit 1
+	$(PYTHON) -m model.budget
+
+# The last whole sign-off run's figures: doc/signoff-figures.csv
+record:
+	$(PYTHON) -m unaband.record
+
+# Not built yet: each fails, naming its item on signoff/pending.
 datasheet:
 	@echo "make datasheet: not built yet (signoff/pending: datasheet)"; exit 1

@@ -27,6 +27,7 @@ RVT vt 0 1
 *   beta_code<N>       vX/vY at 10 kHz, X unloaded
 *   gzx_code<N>        iZ/iX at 10 kHz, currents into the pins (ideally -1)
 *   idc_code<N>        DC current that Z sinks, over I0 (ideally 1)
+*   xsink_code<N>      DC current of the X sink over I0, at IN's level (design 0.5)
 *   lagd_deg_code<N>, lage_deg_code<N>   phase lag of the mirror nodes D and E at f0
 .control
 foreach code 0 1 2 3 4 5 6 7
@@ -39,6 +40,8 @@ foreach code 0 1 2 3 4 5 6 7
   let idc = -i(vz)/i0v
   let idvt = @m.xdut.xmx.msky130_fd_pr__nfet_01v8[id]/v(vt)
   echo "idc_code$code = $&idc"
+  let xsink = @m.xdut.xms.msky130_fd_pr__nfet_01v8[id]/i0v
+  echo "xsink_code$code = $&xsink"
   set idvts = $&idvt
 
   ac lin 1 10k 10k

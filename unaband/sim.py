@@ -36,8 +36,8 @@ setcs sourcepath = ( $sourcepath '{root}' )
 """
 
 
-def header(corner, temp, vdd, tune):
-    rc = CORNERS[corner]
+def header(corner, temp, vdd, tune, rc=None):
+    rc = rc or CORNERS[corner]
     rescap = "typical" if rc == "nom" else rc
     lines = [f"* corner {corner} (R and C {rc}), {temp} C, {vdd} V, TUNE={tune}"]
     lines += [f".param {p}" for p in ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1",

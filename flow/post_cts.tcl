@@ -1,0 +1,9 @@
+# Port budgets from the built tree, then timing repair
+set ::clock_tree_built 1
+source $::env(UNABAND_SDC)
+
+estimate_parasitics -placement
+repair_timing_helper
+
+detailed_placement
+check_placement -verbose

@@ -1,0 +1,191 @@
+"""Error budget of f0, Q and H0 from the Verilog-A model.
+
+    python3 -m model.budget [--out build/budget]   make budget: every corner, by hand
+    python3 -m model.budget --drift                the sign-off's budget bench: f0_drift_pct
+
+By hand, the model is fitted on the schematics at the specification's corners and at the typical
+process with each of the kit's resistor and capacitor corners and the slow and fast devices
+(model.fit), and swept over the 8 codes from -40 to 85 C (model/sweep.sp). Each source of the
+budget is one group of fitted parameters moved from its typical value to its corner's, at 27 C;
+temperature is the typical sweep itself; mismatch is the spread of f0 at TUNE=3 in the sign-off's
+mismatch row, read from the recorded sign-off figures. The budget is printed and written to
+doc/budget.csv, which the datasheet reads.
+"""
+
+import argparse
+import csv
+import math
+import os
+import re
+import shutil
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+
+from model import fit
+
+ROOT = fit.ROOT
+LIMITS = os.path.join(ROOT, "signoff", "unaband.limits.toml")
+FIGURES = os.path.join(ROOT, "doc", "signoff-figures.csv")
+BUDGET = os.path.join(ROOT, "doc", "budget.csv")
+T_REF = 27.0
+RC = {"high": "high", "low": "low", None: "nom"}
+
+# source of the budget: (name, fit it comes from, parameters moved)
+SOURCES = (
+    ("resistor, high R", "tt_rc_high", ("r_bias", "tc_bias")),
+    ("resistor, low R", "tt_rc_low", ("r_bias", "tc_bias")),
+    ("capacitor, high C", "tt_rc_high", ("c_unit",)),
+    ("capacitor, low C", "tt_rc_low", ("c_unit",)),
+    ("bias n_s/n_b, slow devices", "ss", ("r_bias", "tc_bias")),
+    ("bias n_s/n_b, fast devices", "ff", ("r_bias", "tc_bias")),
+    ("follower k, slow devices", "ss", ("k0", "k1")),
+    ("follower k, fast devices", "ff", ("k0", "k1")),
+    ("beta, gzx, c' and sinks, slow devices", "ss", ("beta", "gzx", "cp", "x_sink", "copy_dc")),
+    ("beta, gzx, c' and sinks, fast devices", "ff", ("beta", "gzx", "cp", "x_sink", "copy_dc")),
+)
+
+
+def spec_corners():
+    with open(LIMITS, "rb") as fh:
+        corners = tomllib.load(fh)["corner"]
+    return {c["name"]: (c["process"], c["temp"], c["vdd"], RC[c.get("res")]) for c in corners}
+
+
+def card(params):
+    return ".model unaband_fit unaband (\n" + "\n".join(
+        f"+ {k} = {v:.8g}" for k, v in sorted(params.items())) + " )\n"
+
+
+def read_card(path):
+    return {k: float(v) for k, v in re.findall(r"^\+ (\w+) = (\S+)", open(path).read(), re.M)}
+
+
+def sweep(params, folder, osdi, setting):
+    """f0, Q and H0 at every code and temperature: {(temp, code): (f0, q, h0)}."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "unaband.mod"), "w") as fh:
+        fh.write(card(params))
+    fit.run_deck(setting.deck("model/sweep.sp"), folder, osdi=osdi)
+    table = {}
+    for line in open(os.path.join(folder, "sweep.dat")).read().split("\n"):
+        if not line.strip():
+            continue
+        tok = line.split()
+        if len(tok) != 5:
+            raise fit.FitError(f"{folder}/sweep.dat: unparsed line '{line}'")
+        table[(float(tok[0]), int(tok[1]))] = tuple(float(x) for x in tok[2:])
+    temps = {t for t, _ in table}
+    if len(table) != len(temps) * 8 or T_REF not in temps or min(temps) > -40 or max(temps) < 85:
+        raise fit.FitError(f"{folder}/sweep.dat: not every code from -40 to 85 C")
+    return table
+
+
+def drift_pct(table):
+    """Worst code's largest f0 change from its value at 27 C, over -40 to 85 C."""
+    return max(abs(f[0] / table[(T_REF, c)][0] - 1) * 100 for (t, c), f in table.items())
+
+
+def change_pct(table, base, index):
+    """Smallest and largest change of one figure from base at 27 C, over the codes."""
+    d = [(table[(T_REF, c)][index] / base[(T_REF, c)][index] - 1) * 100 for c in fit.CODES]
+    return min(d), max(d)
+
+
+def mismatch_sigma_pct():
+    """f0 at TUNE=3 with mismatch, per corner: sigma over mean, from the recorded figures."""
+    if not os.path.exists(FIGURES):
+        raise fit.FitError(f"no recorded sign-off figures ({os.path.relpath(FIGURES, ROOT)}); "
+                           "record them with make record after a sign-off run")
+    rows = [r for r in csv.DictReader(ln for ln in open(FIGURES) if not ln.startswith("#"))
+            if r["row"] == "f0_tune3_mismatch"]
+    if not rows:
+        raise fit.FitError("the recorded figures hold no f0_tune3_mismatch row")
+    return {r["where"]: float(r["sigma"]) / float(r["mean"]) * 100 for r in rows}
+
+
+def by_hand(out):
+    corners = spec_corners()
+    settings = {name: fit.Setting(p, t, v, False, rc=rc) for name, (p, t, v, rc) in corners.items()}
+    settings["tt_rc_high"] = fit.Setting("tt", T_REF, 1.8, False, rc="high")
+    settings["tt_rc_low"] = fit.Setting("tt", T_REF, 1.8, False, rc="low")
+    settings["ss"] = fit.Setting("ss", T_REF, 1.8, False, rc="nom")
+    settings["ff"] = fit.Setting("ff", T_REF, 1.8, False, rc="nom")
+    osdi = fit.compile_model(out)
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        jobs = {n: pool.submit(fit.fit, s, os.path.join(out, n, "fit")) for n, s in settings.items()}
+        fits = {n: j.result() for n, j in jobs.items()}
+
+    tt = settings["tt"]
+    base = sweep(fits["tt"], os.path.join(out, "tt", "sweep"), osdi, tt)
+    rows = []
+    for name, source, names in SOURCES:
+        moved = dict(fits["tt"], **{k: fits[source][k] for k in names})
+        table = sweep(moved, os.path.join(out, "moved", re.sub(r"\W+", "_", name)), osdi, tt)
+        rows.append((name, change_pct(table, base, 0), change_pct(table, base, 1),
+                     change_pct(table, base, 2)))
+    lo = min((base[(t, c)][0] / base[(T_REF, c)][0] - 1) * 100 for t, c in base)
+    hi = max((base[(t, c)][0] / base[(T_REF, c)][0] - 1) * 100 for t, c in base)
+    rows.append(("temperature, -40 to 85 C", (lo, hi), (0.0, 0.0), (0.0, 0.0)))
+    sigma = mismatch_sigma_pct()
+    worst = max(sigma.values())
+    rows.append(("mismatch, 3 sigma at TUNE=3", (-3 * worst, 3 * worst), (math.nan,) * 2,
+                 (math.nan,) * 2))
+
+    corner_tables = {n: sweep(fits[n], os.path.join(out, n, "sweep"), osdi, settings[n])
+                     for n in corners}
+    return rows, corner_tables, sigma
+
+
+def write(rows, corner_tables, sigma):
+    lines = ["# Error budget of the Verilog-A model (model), written by model/budget.py "
+             "(make budget); do not edit"]
+    lines.append("source,f0_min_pct,f0_max_pct,q_min_pct,q_max_pct,h0_min_pct,h0_max_pct")
+    for name, f, q, h in rows:
+        lines.append(",".join([name] + [f"{x:.3g}" for x in (*f, *q, *h)]))
+    lines.append("")
+    lines.append("corner,f0_code0_khz_min,f0_code0_khz_max,f0_code7_khz_min,f0_code7_khz_max,"
+                 "q_min,q_max,h0_min,h0_max,f0_drift_pct")
+    for n, table in corner_tables.items():
+        f0 = {c: [table[(t, c2)][0] / 1e3 for t, c2 in table if c2 == c] for c in (0, 7)}
+        q = [v[1] for v in table.values()]
+        h0 = [v[2] for v in table.values()]
+        lines.append(",".join([n] + [f"{x:.4g}" for x in (min(f0[0]), max(f0[0]), min(f0[7]),
+                                                          max(f0[7]), min(q), max(q), min(h0),
+                                                          max(h0), drift_pct(table))]))
+    lines.append("")
+    lines.append("corner,f0_tune3_sigma_over_mean_pct")
+    for where, s in sigma.items():
+        lines.append(f"{where},{s:.3g}")
+    text = "\n".join(lines) + "\n"
+    with open(BUDGET, "w") as fh:
+        fh.write(text)
+    return text
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--drift", action="store_true")
+    ap.add_argument("--out", default=os.path.join(ROOT, "build", "budget"))
+    args = ap.parse_args(argv)
+    try:
+        if args.drift:
+            setting, out = fit.setting_from_args([], __doc__.splitlines()[0])
+            osdi = fit.compile_model(out)
+            params = fit.fit(setting, os.path.join(out, "fit"))
+            table = sweep(params, os.path.join(out, "sweep"), osdi, setting)
+            print(f"f0_drift_pct = {drift_pct(table):.4g}")
+            return 0
+        if os.path.isdir(args.out):
+            shutil.rmtree(args.out)
+        text = write(*by_hand(args.out))
+    except (fit.FitError, OSError) as e:
+        print(f"model.budget: {e}", file=sys.stderr)
+        return 1
+    print(f"# model error budget, schematic netlists; written to {os.path.relpath(BUDGET, ROOT)}")
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
