@@ -8,7 +8,8 @@
 #   make logic                                    the TUNE register's reset test and its bench around the model
 #   make model [CORNER=tt TEMP=27 VDD=1.8]         compiles the Verilog-A model and fits it at one corner
 #   make budget                                   the model's error budget: doc/budget.csv
-#   make record                                   the last sign-off run's figures: doc/signoff-figures.csv
+#   make record                                   the last sign-off run's figures and curves: doc/
+#   make datasheet                                doc/datasheet.md from the recorded figures and the budget
 #   make test                                     measurement tests, the layout, then the sign-off
 CORNER ?= tt
 TEMP   ?= 27
@@ -68,10 +69,11 @@ model:
 budget:
 	$(PYTHON) -m model.budget
 
-# The last whole sign-off run's figures: doc/signoff-figures.csv
+# The last whole sign-off run's figures and curves: doc/signoff-figures.csv, doc/signoff-codes.csv
+# and doc/plots (needs matplotlib)
 record:
 	$(PYTHON) -m unaband.record
 
-# Not built yet: each fails, naming its item on signoff/pending.
+# The datasheet from the recorded figures and the budget: doc/datasheet.md
 datasheet:
-	@echo "make datasheet: not built yet (signoff/pending: datasheet)"; exit 1
+	$(PYTHON) -m unaband.datasheet

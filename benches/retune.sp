@@ -26,7 +26,13 @@ VCOPY in inj 0
 XCORE vdd 0 vmid in out ib1 unaband_core
 
 * platform lines: 20 MHz clock, reset, load and code, 2 ns edges, 1 kOhm drivers into 50 fF pins
-VCLK clks 0 pulse(0 {vdd} 0 2n 2n 23n 50n)
+* The clock runs in bursts of 40 cycles around the reset release and each load, as a gated
+* platform clock would. A free-running clock over the whole 1.1 ms took 14 minutes at tt and
+* gave the same figures. The bursts keep the free clock's phase.
+VCLK1 clks clk1 pulse(0 {vdd} 19u 2n 2n 23n 50n 40)
+VCLK2 clk1 clk2 pulse(0 {vdd} {tload-1u} 2n 2n 23n 50n 40)
+VCLK3 clk2 clk3 pulse(0 {vdd} {tload+hold-1u} 2n 2n 23n 50n 40)
+VCLK4 clk3 0 pulse(0 {vdd} {tload+2*hold-1u} 2n 2n 23n 50n 40)
 VRST rsts 0 pwl(0 0 20u 0 {20u+2n} {vdd})
 VLOAD loads 0 pwl(0 0
 + {tload-20n} 0 {tload-18n} {vdd} {tload+18n} {vdd} {tload+20n} 0

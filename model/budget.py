@@ -14,6 +14,7 @@ doc/budget.csv, which the datasheet reads.
 
 import argparse
 import csv
+import datetime
 import math
 import os
 import re
@@ -23,6 +24,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 from model import fit
+from unaband import record
 
 ROOT = fit.ROOT
 LIMITS = os.path.join(ROOT, "signoff", "unaband.limits.toml")
@@ -138,11 +140,12 @@ def by_hand(out):
 
 
 def write(rows, corner_tables, sigma):
-    lines = ["# Error budget of the Verilog-A model (model), written by model/budget.py "
-             "(make budget); do not edit"]
+    when = datetime.date.today().isoformat()
+    lines = [f"# Written by model/budget.py (make budget) on {when} at commit {record.commit()}, "
+             f"the Verilog-A model fitted on the schematics; do not edit"]
     lines.append("source,f0_min_pct,f0_max_pct,q_min_pct,q_max_pct,h0_min_pct,h0_max_pct")
     for name, f, q, h in rows:
-        lines.append(",".join([name] + [f"{x:.3g}" for x in (*f, *q, *h)]))
+        lines.append(",".join([f'"{name}"'] + [f"{x:.3g}" for x in (*f, *q, *h)]))
     lines.append("")
     lines.append("corner,f0_code0_khz_min,f0_code0_khz_max,f0_code7_khz_min,f0_code7_khz_max,"
                  "q_min,q_max,h0_min,h0_max,f0_drift_pct")

@@ -1,11 +1,14 @@
-"""Record the figures of the last whole sign-off run for the datasheet and the error budget.
+"""Record the figures and curves of the last whole sign-off run for the datasheet and the budget.
 
     python3 -m unaband.record [--run build/signoff/unaband]   (make record)
 
 Reads the run's spec/values.csv and report.json and writes doc/signoff-figures.csv: for each row
 and corner (samples pooled, other conditions kept), the count, min, max, mean and sigma of the
-figure, its unit and the netlist it came from. The first line names the run. A run that did not
-finish, or a file that can't be read, records nothing.
+figure, its unit and the netlist it came from, and doc/signoff-codes.csv: f0 at each code and
+corner from the model bench's table, transistors beside the model. The first line of each names
+the run. It then draws the
+datasheet's curves from the same run's folders into doc/plots (unaband.plots, with matplotlib).
+A run that did not finish, or a file that can't be read, records nothing.
 """
 
 import argparse
@@ -18,8 +21,28 @@ import statistics
 import subprocess
 import sys
 
+from unaband import plots
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "doc", "signoff-figures.csv")
+CODES_OUT = os.path.join(ROOT, "doc", "signoff-codes.csv")
+PLOTS = os.path.join(ROOT, "doc", "plots")
+CODE_LINE = re.compile(r"^# ([0-7])  (\S+)  (\S+)  (\S+)$")
+
+
+def code_table(run):
+    """[(corner, code, transistors' f0, model's f0)] from each corner's model bench log."""
+    folder = os.path.join(run, "spec", "model")
+    if not os.path.isdir(folder):
+        raise ValueError(f"{folder} is missing")
+    table = []
+    for corner in sorted(os.listdir(folder)):
+        log = os.path.join(folder, corner, "command.log")
+        found = [m.groups() for m in map(CODE_LINE.match, open(log).read().splitlines()) if m]
+        if [int(c) for c, *_ in found] != list(range(8)):
+            raise ValueError(f"{log} has no table of the 8 codes")
+        table += [(corner, int(c), float(t), float(m)) for c, m, t, _ in found]
+    return table
 
 
 def commit():
@@ -34,11 +57,17 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--run", default=os.path.join(ROOT, "build", "signoff", "unaband"))
     args = ap.parse_args(argv)
+    try:
+        import matplotlib  # noqa: F401
+    except ImportError:
+        print("record: the curves need matplotlib (pip install matplotlib)", file=sys.stderr)
+        return 1
     values = os.path.join(args.run, "spec", "values.csv")
     report = os.path.join(args.run, "report.json")
     try:
         verdict = json.load(open(report))["verdict"]
         rows = list(csv.DictReader(open(values)))
+        codes = code_table(args.run)
     except (OSError, KeyError, ValueError) as e:
         print(f"record: can't read the run in {args.run}: {e}", file=sys.stderr)
         return 1
@@ -59,11 +88,23 @@ def main(argv=None):
                                                   "values": []})
         g["values"].append(value)
 
+    try:
+        drawn = plots.draw(args.run, PLOTS)
+    except plots.PlotError as e:
+        print(f"record: {e}", file=sys.stderr)
+        return 1
+
     when = datetime.datetime.fromtimestamp(os.path.getmtime(report)).strftime("%Y-%m-%d")
+    first = (f"# Written by unaband/record.py (make record) from signoff run "
+             f"signoff/unaband.toml of {when} at commit {commit()}, verdict {verdict}; "
+             f"do not edit\n")
+    with open(CODES_OUT, "w", newline="") as fh:
+        fh.write(first)
+        w = csv.writer(fh, lineterminator="\n")
+        w.writerow(["corner", "code", "f0_transistors_khz", "f0_model_khz"])
+        w.writerows(codes)
     with open(OUT, "w", newline="") as fh:
-        fh.write(f"# Written by unaband/record.py (make record) from signoff run "
-                 f"signoff/unaband.toml of {when} at commit {commit()}, verdict {verdict}; "
-                 f"do not edit\n")
+        fh.write(first)
         w = csv.writer(fh, lineterminator="\n")
         w.writerow(["row", "where", "unit", "netlist", "n", "min", "max", "mean", "sigma"])
         for (row, where), g in groups.items():
@@ -72,7 +113,8 @@ def main(argv=None):
             w.writerow([row, where, g["unit"], g["netlist"], len(v), f"{min(v):.5g}",
                         f"{max(v):.5g}", f"{statistics.fmean(v):.5g}", f"{sigma:.4g}"])
     print(f"record: {len(groups)} row and corner groups from {len(rows)} figures "
-          f"({verdict}) written to {os.path.relpath(OUT, ROOT)}")
+          f"({verdict}) written to {os.path.relpath(OUT, ROOT)}; curves {', '.join(drawn)} in "
+          f"{os.path.relpath(PLOTS, ROOT)}")
     return 0
 
 

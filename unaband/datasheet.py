@@ -1,0 +1,381 @@
+"""Write doc/datasheet.md from the recorded sign-off figures and the model's error budget.
+
+    python3 -m unaband.datasheet   (make datasheet)
+
+The figures come from doc/signoff-figures.csv and doc/signoff-codes.csv (make record, after a
+whole sign-off run), the budget from doc/budget.csv (make budget) and the limits from the
+sign-off configuration. A missing file, row or corner stops it; no figure is made up.
+"""
+
+import csv
+import math
+import os
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DOC = os.path.join(ROOT, "doc")
+OUT = os.path.join(DOC, "datasheet.md")
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+# Where each row's figure comes from
+EXTRACTED = "E"
+SCHEMATIC = "S"
+MODEL = "M"
+LOGIC = "L"
+
+# (row, condition key, parameter, conditions, source, digits)
+ROWS = (
+    ("f0_tune3", "", "Centre frequency f0", "TUNE=3", EXTRACTED, 4),
+    ("f0_tune3_mismatch", "", "Centre frequency f0, with mismatch", "TUNE=3, 30 samples",
+     EXTRACTED, 4),
+    ("f0_tune3_transducer", "c0=1n", "Centre frequency f0, bulk piezo", "TUNE=3, C0 = 1 nF, tt",
+     EXTRACTED, 4),
+    ("tune_ratio", "", "Tuning span f0(7)/f0(0)", "", EXTRACTED, 3),
+    ("q", "", "Quality factor Q", "every code, 30 samples", EXTRACTED, 3),
+    ("q_cold_100", "", "Quality factor Q, cold", "every code, 100 samples, ss_cold", EXTRACTED, 3),
+    ("h0", "", "Mid-band current gain H0", "every code, 30 samples", EXTRACTED, 3),
+    ("thd", "tune=0", "THD", "20 nA peak at f0, TUNE=0", EXTRACTED, 3),
+    ("idd", "temp=27 tune=7 vdd=1.8", "Supply current", "1.8 V, 27 C, TUNE=7", EXTRACTED, 3),
+    ("noise", "tune=3", "Output noise, f0/2 to 2 f0", "TUNE=3, C0 = 47 pF", EXTRACTED, 3),
+    ("startup", "", "Bias error 100 us after power-up", "10 us supply ramp", EXTRACTED, 2),
+    ("startup_1n", "c0=1n", "Bias error 100 us after power-up", "C0 = 1 nF", EXTRACTED, 2),
+    ("startup_2n", "c0=2n", "Bias error 100 us after power-up", "C0 = 2 nF", EXTRACTED, 2),
+    ("retune", "", "Bias error 100 us after a TUNE load", "loads 0, 7, 3 from the RTL",
+     EXTRACTED, 2),
+    ("input_step", "c0=47p", "Input stage step overshoot", "C0 = 47 pF, every code", SCHEMATIC, 2),
+    ("input_step", "c0=1n", "Input stage step overshoot", "C0 = 1 nF", SCHEMATIC, 2),
+    ("input_flat", "c0=47p", "Input stage transfer flatness", "f0/2 to 2 f0, every code",
+     SCHEMATIC, 2),
+    ("input_copy", "c0=47p", "Input stage DC copy over I0", "TUNE=0, 30 samples", SCHEMATIC, 3),
+    ("bias_startup", "", "Bias alone, error 100 us after power-up", "", SCHEMATIC, 2),
+    ("model_f0", "", "Model f0 against the transistors", "worst code", MODEL, 3),
+    ("f0_drift", "", "f0 drift, -40 to 85 C", "worst code, tt", MODEL, 3),
+)
+
+LOGIC_ROWS = (
+    ("logic_reset", "Unknown outputs after reset", "reset test in Icarus"),
+    ("logic_bench", "Failed checks around the model", "RTL in d_cosim drives the model"),
+    ("flow_slack", "Worst setup and hold slack", "sky130hd, slow and fast corners, 5 % derate"),
+    ("flow_violations", "Routing, antenna and DRC violations", "routed on sky130hd"),
+)
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def read_csv(name):
+    path = os.path.join(DOC, name)
+    if not os.path.exists(path):
+        raise DatasheetError(f"doc/{name} is missing: run make record (and make budget)")
+    lines = open(path).read().splitlines()
+    if not lines or not lines[0].startswith("# Written by"):
+        raise DatasheetError(f"doc/{name} has no first line naming its run")
+    return lines[0][2:], lines[1:]
+
+
+def figures():
+    first, lines = read_csv("signoff-figures.csv")
+    table = {}
+    for r in csv.DictReader(lines):
+        corner, _, condition = r["where"].partition(" ")
+        table[(r["row"], condition, corner)] = r
+    return first, table
+
+
+def limits():
+    rows = {}
+    for name in ("unaband.limits.toml", "unaband.toml"):
+        with open(os.path.join(ROOT, "signoff", name), "rb") as fh:
+            for spec in tomllib.load(fh).get("spec", []):
+                rows[spec["name"]] = spec
+    return rows
+
+
+def number(x, digits):
+    if x == 0:
+        return "0"
+    if abs(x) < 10 ** -(digits - 1):
+        return f"{x:.1e}"
+    return f"{x:.{digits}g}"
+
+
+def limit_text(spec):
+    lo, hi = spec.get("min"), spec.get("max")
+    if lo is not None and hi is not None:
+        return f"{lo:g} to {hi:g}"
+    if lo is not None:
+        return f"at least {lo:g}"
+    return f"at most {hi:g}"
+
+
+def characteristic(table, spec, row, condition, parameter, conditions, source, digits):
+    found = {c: table.get((row, condition, c)) for c in CORNERS}
+    present = {c: r for c, r in found.items() if r}
+    if not present:
+        raise DatasheetError(f"no recorded figure for {row} {condition}".strip())
+    lo = min(float(r["min"]) for r in present.values())
+    hi = max(float(r["max"]) for r in present.values())
+    typ = number(float(present["tt"]["mean"]), digits) if "tt" in present else ""
+    unit = spec.get("unit", "")
+    status = "stretch" if spec.get("stretch") else "row"
+    met = (spec.get("min") is None or lo >= spec["min"]) and (spec.get("max") is None
+                                                              or hi <= spec["max"])
+    result = "met" if met else "missed"
+    return (f"| {parameter} | {conditions} | {number(lo, digits)} | {typ} | {number(hi, digits)} "
+            f"| {unit} | {limit_text(spec)} ({status} `{row}`) | {source} | {result} |")
+
+
+def codes_table():
+    first, lines = read_csv("signoff-codes.csv")
+    f0 = {(r["corner"], int(r["code"])): (float(r["f0_transistors_khz"]), float(r["f0_model_khz"]))
+          for r in csv.DictReader(lines)}
+    missing = [(c, k) for c in CORNERS for k in range(8) if (c, k) not in f0]
+    if missing:
+        raise DatasheetError(f"doc/signoff-codes.csv lacks {missing[0]}")
+    out = ["| TUNE | I0 over I0(0) | f0 ss_cold (kHz) | f0 tt (kHz) | f0 ff_hot (kHz) "
+           "| model f0 tt (kHz) |", "|---|---|---|---|---|---|"]
+    for k in range(8):
+        out.append(f"| {k} | {(7 + 3 * k) / 7:.3f} | {f0[('ss_cold', k)][0]:.1f} | "
+                   f"{f0[('tt', k)][0]:.1f} | {f0[('ff_hot', k)][0]:.1f} | {f0[('tt', k)][1]:.1f} |")
+    return first, out, [f0[("tt", k)][0] for k in range(8)]
+
+
+def budget_tables():
+    first, lines = read_csv("budget.csv")
+    blocks, block = [], []
+    for line in lines + [""]:
+        if line.strip():
+            block.append(line)
+        elif block:
+            blocks.append(list(csv.DictReader(block)))
+            block = []
+    if len(blocks) != 3:
+        raise DatasheetError("doc/budget.csv does not hold its three tables")
+    sources, corners, sigma = blocks
+
+    def span(lo, hi):
+        lo, hi = float(lo), float(hi)
+        if math.isnan(lo):
+            return "in the rows q and h0"
+        places = 2 if max(abs(lo), abs(hi)) < 0.1 else 1
+        if abs(lo - hi) < 0.5 * 10 ** -places:
+            return f"{lo:+.{places}f}"
+        return f"{lo:+.{places}f} to {hi:+.{places}f}"
+
+    out = ["| source | f0 (%) | Q (%) | H0 (%) |", "|---|---|---|---|"]
+    for r in sources:
+        out.append(f"| {r['source']} | {span(r['f0_min_pct'], r['f0_max_pct'])} | "
+                   f"{span(r['q_min_pct'], r['q_max_pct'])} | "
+                   f"{span(r['h0_min_pct'], r['h0_max_pct'])} |")
+    out += ["", "| corner | f0 at TUNE=0 (kHz) | f0 at TUNE=7 (kHz) | Q | H0 | f0 drift (%) |",
+            "|---|---|---|---|---|---|"]
+    for r in corners:
+        out.append(f"| {r['corner']} | {r['f0_code0_khz_min']} to {r['f0_code0_khz_max']} | "
+                   f"{r['f0_code7_khz_min']} to {r['f0_code7_khz_max']} | "
+                   f"{r['q_min']} to {r['q_max']} | {r['h0_min']} to {r['h0_max']} | "
+                   f"{r['f0_drift_pct']} |")
+    worst = max(sigma, key=lambda r: float(r["f0_tune3_sigma_over_mean_pct"]))
+    return first, out, worst, {r["source"]: r for r in sources}
+
+
+TEXT = """\
+<!-- Written by unaband/datasheet.py (make datasheet) from the recorded sign-off figures and the
+model's error budget; do not edit. -->
+
+# UNABAND datasheet
+
+UNABAND is a tunable current-mode bandpass filter for the receive channel of an ultrasonic level
+and flow sensor, on SKY130. Its centre frequency f0 is set from {f0_low:.0f} to {f0_high:.0f} kHz at
+the typical corner by a 3-bit TUNE code, and its Q of about 2.5 by the capacitor ratio C2/C1 = 25. It runs from 1.62 to 1.98 V
+and -40 to 85 C on under 25 uA, with no trim. An isolating input stage takes the current of an
+ultrasonic transducer at PIN, and OUT sources the filtered current into the next stage's diode.
+
+## How it works
+
+Two current-controlled conveyors and C1 form a grounded active inductor L = RX1·RX2·C1, which
+resonates with C2 at the tank node. Each conveyor's X node is a weak-inversion source follower,
+so RX = k·VT/I0 with k close to 1. A weak-inversion beta multiplier sets I0 = VT·ln K/R, and the
+TUNE mirror scales it by (7 + 3·TUNE)/7. VT cancels, so
+
+    f0 = 1/(2π·RX·sqrt(C1·C2)) = I0/(2π·k·VT·sqrt(C1·C2)),   Q = ½·sqrt(C2/C1)
+
+and f0 follows only the resistor R and the capacitors. The input stage holds PIN at a low
+impedance and feeds a third of the input current into the tank, which cuts the core's
+distortion by three. An output gain of 3, outside the inductor loop, restores H0 = 1/2.
+
+```
+ PIN ─▶ unaband_input ─▶ IN ──┬── C2 ── VSS
+        (r = 1/3)             ├── conveyor 1 (X1, Y1 ◀ NC) ─── C1
+                              └── conveyor 2 (X2, Y2 ◀ VMID) ─▶ buffer ─▶ NC
+                                                              └─▶ output gain 3 ─▶ OUT
+ TUNE0..2 ─▶ unaband_bias (beta multiplier, start-up, TUNE mirror) ─▶ IB1, IBF, IBS
+```
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | supply | ground |
+| VMID | input | mid-rail reference, VDD/2, from the platform |
+| PIN | input | transducer current; held at about 0.45 to 0.64 V with no DC drawn |
+| OUT | output | standing current of about 3.2·I0 plus the signal, into an nfet diode (W/L = 10/4) |
+| TUNE0, TUNE1, TUNE2 | input | TUNE code, logic levels (0 or VDD), from the TUNE register |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| Supply VDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Transducer clamped capacitance C0 | | 47 | 1000 | pF |
+| Input signal at f0 | | 20 | | nA peak |
+
+The nominal transducer is a micromachined one with C0 = 47 pF. A bulk piezo with C0 = 1 nF keeps
+f0 in its window, is stable and starts, but the input stage's voltage noise across C0 raises the
+output noise several times (see the README's Results section for the noise at 2 pF, 47 pF and
+1 nF).
+
+## TUNE register
+
+The platform writes TUNE through `unaband_tune` (`rtl/unaband_tune.sv`), a 3-bit register in its
+own clock domain. A code on `code` is loaded when `load` is high at a rising edge of `clk`, and
+all three outputs change on that one edge, so no intermediate code reaches the bias. Reset is
+asynchronous and active low.
+
+| port | direction | width | description |
+|---|---|---|---|
+| clk | input | 1 | platform clock, 20 MHz in the timing constraints |
+| rst_n | input | 1 | asynchronous reset, active low; sets TUNE = 3 |
+| load | input | 1 | loads `code` at the next rising edge of `clk` |
+| code | input | 3 | new TUNE code |
+| tune | output | 3 | to the TUNE0..TUNE2 pins |
+
+Centre frequency at each code, from the sign-off's model bench (transistors with the extracted
+core, and the Verilog-A model fitted at the same corner):
+
+{codes}
+
+Figures from {codes_run}.
+
+## Electrical characteristics
+
+Figures come from {figures_run}. Typical is the tt corner (1.8 V, 27 C, nominal R and C). Min and
+max span tt, ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C),
+and every mismatch sample where the conditions name samples. Source E is the whole filter's
+transistors with the core extracted from its layout and the input stage and bias as schematics,
+S is a schematic block bench, and M is the Verilog-A model fitted at the corner.
+
+| parameter | conditions | min | typ | max | unit | limit | source | result |
+|---|---|---|---|---|---|---|---|---|
+{characteristics}
+
+The output noise is a stretch row and is missed. It rises by 1/r behind the input stage, as the
+plan estimated, and is printed by every sign-off run without gating it.
+
+The TUNE logic is judged once, with no process corner:
+
+| parameter | conditions | figure | unit | limit | result |
+|---|---|---|---|---|---|
+{logic}
+
+## Error budget of f0, Q and H0
+
+The budget comes from the Verilog-A model, fitted on the schematics at 27 C (make budget). Each
+source moves one group of fitted parameters from its typical value to its corner's, and the
+table gives the change at the codes' best and worst. Temperature is the typical sweep over -40 to
+85 C, and mismatch is three times the largest sigma over mean of f0 at TUNE=3 in the sign-off's
+mismatch row ({sigma_pct} % at {sigma_corner}).
+
+{budget}
+
+Figures from {budget_run}.
+
+The resistor and capacitor corners dominate. At ss_cold both are high, and their shifts add to
+{rc_high:.0f} %, close to where the transistors put f0 at TUNE=3 ({f0_ss:.1f} kHz against
+{f0_tt:.1f} kHz at tt, {f0_ss_pct:.0f} %).
+The devices' own corners move f0 by under 2 %, and Q and H0 barely move, since they follow
+capacitor and mirror ratios. No trim is needed, because the 140 to 360 kHz window holds these
+shifts and the mismatch together.
+
+## Curves
+
+![AC response at the 8 codes](plots/ac_codes.png)
+
+Current gain at the 8 codes at tt, transistors with the extracted core (solid) and the model
+(dashed), from the model bench of {figures_run}. Above about 1 MHz the transistors roll off
+faster, through poles that the model leaves out.
+
+![f0 over temperature](plots/f0_temperature.png)
+
+f0 over temperature at tt from the Verilog-A model fitted at 27 C, from the budget bench of the
+same run. From -40 to 85 C, f0 moves from {t_hi:+.1f} % to {t_lo:+.1f} % of its value at 27 C
+in the budget. It falls because I0/VT does: the bias's I0 grows more slowly than VT, which the
+fit's temperature coefficient takes from the bias bench at -40 and 85 C.
+
+![Core layout](../layout/unaband_core.png)
+
+The drawn core (`make layout`): both conveyors, the buffer, the output gain and the
+common-centroid array of C1 and C2 with its dummy ring.
+"""
+
+
+def main():
+    try:
+        figures_run, table = figures()
+        specs = limits()
+        characteristics = []
+        for row, condition, parameter, conditions, source, digits in ROWS:
+            if row not in specs:
+                raise DatasheetError(f"no limit for {row}")
+            characteristics.append(characteristic(table, specs[row], row, condition, parameter,
+                                                  conditions, source, digits))
+        logic = []
+        for row, parameter, conditions in LOGIC_ROWS:
+            r = table.get((row, "", "tt"))
+            if not r:
+                raise DatasheetError(f"no recorded figure for {row}")
+            spec = specs[row]
+            value = float(r["min"])
+            met = (spec.get("min") is None or value >= spec["min"]) and (
+                spec.get("max") is None or value <= spec["max"])
+            logic.append(f"| {parameter} | {conditions} | {number(value, 3)} | "
+                         f"{spec.get('unit', '')} | {limit_text(spec)} (row `{row}`) | "
+                         f"{'met' if met else 'missed'} |")
+        codes_run, codes, f0_codes = codes_table()
+        budget_run, budget, worst, sources = budget_tables()
+        rc_high = (float(sources["resistor, high R"]["f0_min_pct"])
+                   + float(sources["capacitor, high C"]["f0_min_pct"]))
+        temperature = sources["temperature, -40 to 85 C"]
+        f0_tt = float(table[("f0_tune3", "", "tt")]["mean"])
+        f0_ss = float(table[("f0_tune3", "", "ss_cold")]["mean"])
+    except (DatasheetError, OSError, KeyError, ValueError) as e:
+        print(f"datasheet: {e}", file=sys.stderr)
+        return 1
+
+    def run_name(first):
+        name = first.split("; do not edit")[0]
+        if "(make record) from " in name:
+            return name.split("(make record) from ", 1)[1]
+        return name.split("Written by ", 1)[-1]
+
+    text = TEXT.format(codes="\n".join(codes), codes_run=run_name(codes_run),
+                       figures_run=run_name(figures_run),
+                       characteristics="\n".join(characteristics), logic="\n".join(logic),
+                       budget="\n".join(budget), budget_run=run_name(budget_run),
+                       sigma_pct=worst["f0_tune3_sigma_over_mean_pct"],
+                       sigma_corner=worst["corner"], f0_low=min(f0_codes),
+                       f0_high=max(f0_codes), rc_high=rc_high, f0_ss=f0_ss, f0_tt=f0_tt,
+                       f0_ss_pct=(f0_ss / f0_tt - 1) * 100,
+                       t_hi=float(temperature["f0_max_pct"]),
+                       t_lo=float(temperature["f0_min_pct"]))
+    with open(OUT, "w") as fh:
+        fh.write(text)
+    print(f"datasheet: written to {os.path.relpath(OUT, ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

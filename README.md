@@ -52,9 +52,10 @@ noise.
 
 From `signoff run signoff/unaband.toml` of 2026-12-24 with the core drawn and extracted, and the
 input stage and the bias as schematics. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
--40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R and C low). The verdict is SIGNOFF OPEN: the
-model and the logic are not built yet. The drawn core alone passes `signoff run
-signoff/core.toml` (DRC, LVS and its Q on ideal bias), SIGNOFF PASS.
+-40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R and C low). The verdict is SIGNOFF PASS, with
+the stretch row for noise printed as missed. The drawn core alone passes `signoff run
+signoff/core.toml` (DRC, LVS and its Q on ideal bias), SIGNOFF PASS. The datasheet in `doc/`
+gives every figure of that run with its source.
 
 | row | limit | result | worst at | netlist | status |
 |---|---|---|---|---|---|
@@ -67,17 +68,19 @@ signoff/core.toml` (DRC, LVS and its Q on ideal bias), SIGNOFF PASS.
 | start-up at 100 us (`startup`) | at most 5 % | 0.0045 % | ss_cold | extracted core | met |
 | supply, 1.8 V, 27 C, TUNE=7 (`idd`) | at most 25 uA | 18.7 / 16.6 / 21.8 uA | ff_hot | extracted core | met |
 | input stage step (`input_step`) | at most 20 % | 4.5 % | tt, 47 pF | schematic | met |
-| model f0 against transistors (`model_f0`) | within 5 % | not built | | model | pending |
-| TUNE logic and its flow (`logic_bench`, `logic_reset`, `flow_slack`, `flow_violations`) | | not built | | | pending |
-| f0 drift, stretch (`f0_drift`) | within 10 % | not built | | model | pending |
+| model f0 against transistors (`model_f0`) | within 5 % | 2.12 / 2.73 / 2.05 % | ss_cold | model | met |
+| TUNE logic: reset test, bench around the model (`logic_reset`, `logic_bench`) | no unknown output, no failed check | 0 and 0 | | RTL | met |
+| TUNE logic routed on sky130hd (`flow_slack`, `flow_violations`) | slack at least 0, no violation | 0.415 ns (hold, fast), 0 | fast | routed | met |
+| f0 drift, stretch (`f0_drift`) | within 10 % | 6.34 % | tt | model | met |
 | output noise, TUNE=3, stretch (`noise`) | at most 2 nA | 5.59 / 3.82 / 7.83 nA | ff_hot | extracted core | missed |
 
 Figures with three values are tt / ss_cold / ff_hot. The project's own rows, all met: f0 at
 TUNE=3 with C0 = 1 nF (238.9 kHz at tt), start-up with 1 nF and 2 nF (0.065 % and 0.74 % at
 worst), the input stage's flatness over f0/2 to 2 f0 (4.6 % at worst against 5 %), its copy's DC
 under mismatch (0.462 to 0.503 I0), f0 at TUNE=3 with mismatch (167 to 330 kHz), Q with 100
-samples at ss_cold (2.10 to 2.54) and the bias's own start-up. Every open item stands in
-`signoff/pending`, which `make test` prints.
+samples at ss_cold (2.10 to 2.54), the bias's own start-up, and the bias settling after the RTL
+loads TUNE 0, 7 and 3 during one transient (`retune`, 5.5e-5 % at worst 100 us after a load).
+Every open item stands in `signoff/pending`, which `make test` prints.
 
 The output noise over f0/2 to 2 f0 at TUNE=3 grows with C0, since the input stage's voltage noise
 drives it (`signoff sim signoff/unaband.toml noise --at c0=2p,47p,1n --at tune=3`, extracted core):
@@ -91,11 +94,19 @@ drives it (`signoff sim signoff/unaband.toml noise --at c0=2p,47p,1n --at tune=3
 ## Use
 
 Set-up on Debian: `apt-get install make python3 python3-venv`, then in a virtual environment
-`pip install numpy pytest klayout`. ngspice 45, the SKY130 kit under `$PDK_ROOT` and the sign-off
-tool `signoff` come with the machine. `.ci/run` does all of this and then runs `make test`.
+`pip install numpy pytest klayout`, and matplotlib for `make record`. ngspice 45, Icarus Verilog,
+OpenVAF, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, the SKY130 kit
+under `$PDK_ROOT` and the sign-off tool `signoff` come with the machine. `.ci/run` does all of this
+and then runs `make test`.
 
     make sim [CORNER=tt TEMP=27 VDD=1.8 TUNE=3]   # CORNER: tt ss ff sf fs
     make layout
+    make model [CORNER=tt TEMP=27 VDD=1.8]
+    make budget
+    make logic
+    make flow
+    make record
+    make datasheet
     make test
 
 `make sim` runs the whole filter's AC, transient and .noise benches in ngspice at one condition,
@@ -104,8 +115,26 @@ supply current and output noise, for example `make sim CORNER=ss TEMP=-40 VDD=1.
 `make layout` draws the core with `layout/core.py` into `build/layout/unaband_core.gds` and renews
 `layout/unaband_core.png`. `make blocks` runs the block benches at tt, and `make crossings` the
 block and system benches at the corner crossings. `make test` runs the measurement tests, draws
-the core and runs the sign-off. `make model`, `make budget` and `make datasheet` are not built yet
-and say so.
+the core, builds the TUNE register for Icarus and runs the sign-off.
+
+`make model CORNER=ss` compiles the Verilog-A model `model/unaband.va` with OpenVAF, runs the block
+benches (`tb_bias`, `tb_cccii`, `tb_input`, `tb_buffer` and the supply current) at that corner on
+the schematics, counts the capacitors' units and wire loads in the netlist, and writes the fitted
+parameters to `build/model/<corner>_<temp>C_<vdd>V/fit/unaband.mod` as the model card
+`unaband_fit`. A system simulation loads `unaband.osdi` and instantiates the model with the pins of
+the top cell. `make budget` fits the model at every corner and at each resistor, capacitor and
+device corner alone, sweeps it over the 8 codes from -40 to 85 C, and writes the error budget of
+f0, Q and H0 to `doc/budget.csv`.
+
+`make logic` runs the TUNE register's reset test in Icarus and its self-checking bench, in which
+the RTL drives the model's TUNE pins through d_cosim. `make flow` routes the register with the
+kit's stock OpenROAD flow on sky130hd (`flow/`) and times it at the slow and fast Liberty corners
+with a 5 % derate.
+
+After a whole sign-off run, `make record` writes its figures to `doc/signoff-figures.csv` and
+`doc/signoff-codes.csv` and draws the datasheet's curves into `doc/plots`. `make datasheet` then
+writes `doc/datasheet.md` from the recorded figures and the budget. Each of these files names the
+run that made it in its first line.
 
 ## Sign-off
 
@@ -117,5 +146,6 @@ anything else fails.
 
 ## Documents
 
-In `doc/`: the design review table (every finding of the plan's reviews with its run and result),
-the corner crossings, the design-failure notes, the bias cell's notes and the measurement notes.
+In `doc/`: the datasheet, the design review table (every finding of the plan's reviews with its
+run and result), the corner crossings, the design-failure notes, the bias cell's notes and the
+measurement notes.

@@ -212,3 +212,25 @@ runs were plain ngspice decks with ideal I0 sources, in a scratch folder that is
 - Fix: a second kicker XS4 on ST pulls PI low while the beta multiplier starts; from below, P0's
   diode current brings PI up in about a microsecond. The bias now settles 24 to 37 us after the
   start of the ramp, and every watched current by 45 us at ss_cold with 47 pF.
+
+## Model (model/unaband.va, model/fit.py)
+
+### The model's f0 was 5 % off at ss_cold
+- Failed: the first fit put the model's f0 5.02 % off the transistors' at ss_cold, worst code
+  (`signoff sim signoff/unaband.toml model --corner ss_cold`), against 5 % for the row `model_f0`.
+- Cause: the fit took the X sink's current as its design ratio of I0, which the sink's mirror
+  does not hold at ss_cold. The follower's current, and so RX, came out wrong.
+- Fix: `tb_cccii` prints the X sink's DC current over I0 at each code (`xsink_code<N>`), and the fit
+  takes the ratio from there. The worst code is now 2.73 % off at ss_cold, 2.12 % at tt and 2.05 %
+  at ff_hot (`signoff run signoff/unaband.toml` of 2026-12-24).
+
+## Benches for the TUNE logic
+
+### The retuning bench ran for 14 minutes a corner
+- Failed: with the platform's 20 MHz clock running over the whole 1.1 ms transient, `retune` took
+  14 minutes at tt in plain ngspice, too long for CI's three corners.
+- Cause: each clock edge is a breakpoint of the transient, 44,000 of them, and the whole filter is
+  solved at each.
+- Fix: the clock runs in bursts of 40 cycles around the reset release and each load, as a gated
+  platform clock would, with the free clock's phase. The run takes 12 s at tt and prints the same
+  figures as the free clock's (settle_pct 0, code_err_pct 0.13265).
