@@ -107,18 +107,10 @@ def run_deck(text, folder, osdi=None):
     if osdi:
         title, rest = text.split("\n", 1)
         text = f"{title}\n.control\npre_osdi {os.path.abspath(osdi)}\n.endc\n{rest}"
-    with open(os.path.join(folder, "run.sp"), "w") as fh:
-        fh.write(text)
-    with open(os.path.join(folder, ".spiceinit"), "w") as fh:
-        fh.write(sim.SPICEINIT.format(root=ROOT))
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                           stderr=subprocess.STDOUT)
-    log = open(os.path.join(folder, "run.log")).read()
-    errors = [ln for ln in log.splitlines() if re.match(r"\s*error\b", ln, re.I)]
-    if r.returncode != 0 or errors:
-        raise FitError(f"ngspice failed in {folder} ({errors[:2] or 'exit %d' % r.returncode})")
-    return log
+    try:
+        return sim.run_ngspice(text, folder)
+    except RuntimeError as e:
+        raise FitError(str(e)) from None
 
 
 def figures(log, where):

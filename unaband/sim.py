@@ -70,23 +70,29 @@ def make_deck(bench, corner, temp, vdd, tune):
     return "\n".join(out) + "\n"
 
 
+def run_ngspice(deck, folder):
+    """Run one deck as run.sp in folder; return its log. Any ngspice error raises RuntimeError."""
+    with open(os.path.join(folder, "run.sp"), "w") as fh:
+        fh.write(deck)
+    with open(os.path.join(folder, ".spiceinit"), "w") as fh:
+        fh.write(SPICEINIT.format(root=ROOT))
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                           stderr=subprocess.STDOUT)
+    text = open(os.path.join(folder, "run.log")).read()
+    errors = [ln for ln in text.splitlines() if re.match(r"\s*error\b", ln, re.I)]
+    if r.returncode != 0 or errors:
+        raise RuntimeError(f"ngspice failed in {folder} "
+                           f"({errors[:2] or 'exit %d' % r.returncode}); see its run.log")
+    return text
+
+
 def run(bench, args, base):
     d = os.path.join(base, bench)
     os.makedirs(d, exist_ok=True)
     for f in os.listdir(d):
         os.remove(os.path.join(d, f))
-    with open(os.path.join(d, "run.sp"), "w") as fh:
-        fh.write(make_deck(bench, args.corner, args.temp, args.vdd, args.tune))
-    with open(os.path.join(d, ".spiceinit"), "w") as fh:
-        fh.write(SPICEINIT.format(root=ROOT))
-    with open(os.path.join(d, "run.log"), "w") as log:
-        r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=d, stdout=log,
-                           stderr=subprocess.STDOUT)
-    text = open(os.path.join(d, "run.log")).read()
-    errors = [ln for ln in text.splitlines() if re.match(r"\s*error\b", ln, re.I)]
-    if r.returncode != 0 or errors:
-        raise RuntimeError(f"{bench}: ngspice failed ({errors[:2] or 'exit %d' % r.returncode});"
-                           f" see {d}/run.log")
+    text = run_ngspice(make_deck(bench, args.corner, args.temp, args.vdd, args.tune), d)
     figs = dict(re.findall(r"^(\w+) = (\S+)$", text, re.M))
     if bench != "idd":
         m = subprocess.run([sys.executable, "-m", "unaband.measure", bench, d], cwd=ROOT,
