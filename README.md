@@ -50,8 +50,9 @@ noise.
 
 ## Results
 
-From `signoff run signoff/unaband.toml` of 2026-12-24 with the core drawn and extracted, and the
-input stage and the bias as schematics. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+From `signoff run signoff/unaband.toml` at commit b55061b (2026-12-24), with the core drawn and
+extracted, and the input stage and the bias as schematics; the clean-clone CI run at 28ba33f
+printed the same verdict and the same stretch figures. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
 -40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R and C low). The verdict is SIGNOFF PASS, with
 the stretch row for noise printed as missed. The drawn core alone passes `signoff run
 signoff/core.toml` (DRC, LVS and its Q on ideal bias), SIGNOFF PASS. The datasheet in `doc/`
