@@ -8,6 +8,8 @@
 #   make logic                                    the TUNE register's reset test and its bench around the model
 #   make model [CORNER=tt TEMP=27 VDD=1.8]         compiles the Verilog-A model and fits it at one corner
 #   make budget                                   the model's error budget: doc/budget.csv
+#   make noise-split                              the output noise by device group: doc/noise-split.md
+#   make curves                                   THD against amplitude, noise spectrum, dynamic range: doc/
 #   make record                                   the last sign-off run's figures and curves: doc/
 #   make datasheet                                doc/datasheet.md from the recorded figures and the budget
 #   make test                                     measurement tests, the layout, then the sign-off
@@ -17,7 +19,7 @@ VDD    ?= 1.8
 TUNE   ?= 3
 PYTHON ?= python3
 
-.PHONY: sim blocks crossings test pytest signoff layout rtl model budget record datasheet
+.PHONY: sim blocks crossings test pytest signoff layout rtl model budget noise-split curves record datasheet
 sim:
 	$(PYTHON) -m unaband.sim --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --tune $(TUNE)
 
@@ -68,6 +70,21 @@ model:
 # The model's error budget over the corners, codes and temperatures: doc/budget.csv
 budget:
 	$(PYTHON) -m model.budget
+
+# The output noise at TUNE=3 split by device group, at three corners on the schematics, with
+# C0 = 2 pF and 47 pF for the transducer's part: doc/noise-split.md
+noise-split:
+	rm -rf build/noise-split
+	signoff sim signoff/unaband.toml noise_split --corner tt,ss_cold,ff_hot --schematic --at c0=2p,47p --out build/noise-split
+	$(PYTHON) -m unaband.noise_split build/noise-split/spec/noise_split
+
+# THD against input amplitude at TUNE=0 and the output noise spectrum at TUNE=3, tt, with the
+# dynamic range: doc/dynamic-range.csv and doc/plots (needs matplotlib)
+curves: layout
+	rm -rf build/curves
+	signoff sim signoff/unaband.toml thd_sweep --corner tt --at tune=0 --out build/curves/sweep
+	signoff sim signoff/unaband.toml noise --corner tt --at tune=3 --out build/curves/noise
+	$(PYTHON) -m unaband.curves
 
 # The last whole sign-off run's figures and curves: doc/signoff-figures.csv, doc/signoff-codes.csv
 # and doc/plots (needs matplotlib)

@@ -25,7 +25,13 @@ export PATH="$(dirname "$python_exe"):$PATH"
 python3 -c 'import yaml' 2>/dev/null || fail "python3 on PATH ($(command -v python3)) has no yaml module for ORFS"
 
 cores=${NUM_CORES:-2}
-work=$root/build/flow
+
+# Under the sign-off the flow works inside the bench's own run folder; make flow uses build/flow.
+if [[ -n ${SIGNOFF_DIR:-} ]]; then
+  work=$(cd "$SIGNOFF_DIR" && pwd)/flow
+else
+  work=$root/build/flow
+fi
 platform=sky130hd
 design=unaband_tune
 results=$work/results/$platform/$design/base

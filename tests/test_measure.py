@@ -433,6 +433,98 @@ def test_noise_refusals(grid, fragment):
 
 
 # ------------------------------------------------------------------------------------------
+# THD sweep on arrays
+
+SWEEP_AMPS = (5e-9, 10e-9, 20e-9, 40e-9, 60e-9)
+
+
+def sweep_case(rng, amps=SWEEP_AMPS, hd2_per_amp=0.5e6, h0=0.5, f0=100e3, fund_scale=1.0):
+    """Blocks of (time, amplitude, output) with HD2 = hd2_per_amp * amplitude and HD3 = HD2/10;
+    the THD reaches 1 % at 20 nA / hypot(1, 0.1) with the defaults."""
+    t_start = 100e-6
+    blocks = []
+    for amp in amps:
+        t = q9(G.tran_grid(rng, t_start + 9.3 / f0, f0, 40, 120))
+        hd2 = hd2_per_amp * amp
+        fund = h0 * amp * fund_scale
+        x = q9(tone(t, f0, [fund, fund * hd2, fund * hd2 / 10], [0.4, 1.0, 2.0]))
+        blocks.append((["time", "amp", "i(vamm)"], np.column_stack([t, np.full(len(t), amp), x])))
+    f = np.array(G.log_grid(1e3, 10e6, 50))
+    return blocks, f0, h0, t_start, f, np.full(len(f), 1e-11)
+
+
+def test_sweep_known():
+    rng = np.random.default_rng(21)
+    figs = dict(M.sweep_figures(*sweep_case(rng)))
+    k = 0.5e6 * math.hypot(1, 0.1)
+    for amp in SWEEP_AMPS:
+        name = M.sweep_thd_name(amp)
+        assert abs(figs[name] - 100 * k * amp) < 5e-4, (name, figs[name])
+    noise = 1e-11 * math.sqrt(150e3)
+    assert rel(figs["out_noise_na"], noise * 1e9) < 1e-9
+    for level, tag in ((1.0, "1"), (2.0, "2")):
+        amp = level / 100 / k
+        assert rel(figs[f"amp_{tag}pct_na"], amp * 1e9) < 1e-3
+        assert abs(figs[f"dr_{tag}pct_db"] - 20 * math.log10(0.5 * amp / math.sqrt(2) / noise)) < 0.01
+
+
+def test_sweep_twice_the_distortion_halves_the_amplitude():
+    rng = np.random.default_rng(22)
+    once = dict(M.sweep_figures(*sweep_case(rng)))
+    twice = dict(M.sweep_figures(*sweep_case(rng, hd2_per_amp=1e6)))
+    assert rel(twice["amp_1pct_na"], once["amp_1pct_na"] / 2) < 2e-3
+    assert abs(once["dr_1pct_db"] - twice["dr_1pct_db"] - 20 * math.log10(2)) < 0.02
+
+
+@pytest.mark.parametrize("kw,fragment", [
+    (dict(amps=(5e-9, 20e-9, 10e-9, 40e-9, 60e-9)), "does not rise from"),
+    (dict(amps=(60e-9, 40e-9, 20e-9, 10e-9, 5e-9)), "does not rise from"),
+    (dict(amps=(1e-9, 2e-9, 3e-9)), "does not rise through 1 %"),
+    (dict(amps=(5e-9, 10e-9)), "2 amplitudes, at least 3"),
+    (dict(fund_scale=1.25), "fundamental"),
+    (dict(hd2_per_amp=5e6), "does not rise through 1 %"),
+])
+def test_sweep_refusals(kw, fragment):
+    rng = np.random.default_rng(23)
+    with pytest.raises(M.Refused, match=re.escape(fragment)):
+        M.sweep_figures(*sweep_case(rng, **kw))
+
+
+def test_sweep_amplitude_column_not_constant():
+    rng = np.random.default_rng(24)
+    blocks, *rest = sweep_case(rng)
+    blocks[2][1][10, 1] *= 1.01
+    with pytest.raises(M.Refused, match="block 3: the amplitude column"):
+        M.sweep_figures(blocks, *rest)
+
+
+def write_sweep(folder, case):
+    blocks, f0, h0, t_start, f, v = case
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "thd_sweep.dat"), "w") as fh:
+        for names, rows in blocks:
+            fh.write(G.fmt_header(names))
+            fh.writelines(G.fmt_row(row) for row in rows)
+    with open(os.path.join(folder, "noise.dat"), "w") as fh:
+        fh.write(G.fmt_header(["frequency", "onoise_spectrum"]))
+        fh.writelines(G.fmt_row(row) for row in zip(f, v))
+    with open(os.path.join(folder, "sweep_meta.txt"), "w") as fh:
+        fh.write(f"f0_hz = {f0}\nh0 = {h0}\nt_start = {t_start}\n")
+
+
+def test_cli_sweep(tmp_path):
+    rng = np.random.default_rng(25)
+    case = sweep_case(rng)
+    write_sweep(str(tmp_path), case)
+    figs = figures(run_cli("sweep", str(tmp_path)))
+    direct = M.sweep_figures(*case)
+    assert [n for n, _ in figs] == [n for n, _ in direct]
+    assert all(rel(a, b) < 1e-5 for (_, a), (_, b) in zip(figs, direct))
+    os.remove(tmp_path / "noise.dat")
+    assert_refused(run_cli("sweep", str(tmp_path)), "noise.dat: missing file")
+
+
+# ------------------------------------------------------------------------------------------
 # startup on arrays
 
 def settle_data(finals, bumps, t_stop=1e-3):

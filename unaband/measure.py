@@ -2,7 +2,7 @@
 
 Run from the project root as a bench's post-script:
 
-    python3 -m unaband.measure MODE [DIR]        MODE: ac | thd | noise | startup
+    python3 -m unaband.measure MODE [DIR]        MODE: ac | thd | noise | startup | sweep
 
 DIR defaults to $SIGNOFF_DIR. Figures go to stdout as lines `name = value`, exit 0. Any refusal
 prints one line `measure: refused: ...` on stderr, nothing on stdout, and exits 2: the sign-off
@@ -23,7 +23,7 @@ import numpy as np
 __all__ = [
     "Refused", "parse_wrdata", "parse_meta", "read_wrdata", "read_meta",
     "measure_bandpass", "ac_figures", "harmonics", "thd_figures", "noise_figures",
-    "startup_figures", "measure_dir", "format_value", "main",
+    "startup_figures", "sweep_thd_name", "sweep_figures", "measure_dir", "format_value", "main",
 ]
 
 N_CODES = 8                 # TUNE codes 0..7, one AC block each, in order
@@ -36,8 +36,11 @@ HD2_RATIO = (0.35, 0.65)    # HD2(half)/HD2(full)
 NOISE_MIN_POINTS = 10       # grid points inside f0/2..2*f0
 FINAL_RANGE = (0.5, 2.0)    # start-up: a final current outside this x its nominal reads 100
 PLAIN_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*\Z")   # a start-up current's name, part of a figure's
-MODES = ("ac", "thd", "noise", "startup")
-USAGE = "usage: python3 -m unaband.measure {ac|thd|noise|startup} [DIR] (DIR defaults to $SIGNOFF_DIR)"
+SWEEP_LEVELS = (1.0, 2.0)   # THD levels (%) whose input amplitude the sweep reports
+SWEEP_MIN_POINTS = 3        # amplitudes in a THD sweep
+MODES = ("ac", "thd", "noise", "startup", "sweep")
+USAGE = ("usage: python3 -m unaband.measure {ac|thd|noise|startup|sweep} [DIR] "
+         "(DIR defaults to $SIGNOFF_DIR)")
 
 
 class Refused(Exception):
@@ -556,6 +559,64 @@ def noise_figures(freq, onoise, f0_hz, name="noise.dat"):
 
 
 # ---------------------------------------------------------------------------------------------
+# THD against amplitude, and the dynamic range
+
+def _level_amplitude(amps, thds, level):
+    """The input amplitude where the THD first rises through `level` (log-log interpolation)."""
+    for k in range(1, len(amps)):
+        if thds[k - 1] < level <= thds[k]:
+            a0, a1, t0, t1 = (math.log(v) for v in (amps[k - 1], amps[k], thds[k - 1], thds[k]))
+            return math.exp(a0 + (a1 - a0) * (math.log(level) - t0) / (t1 - t0))
+    raise Refused(f"thd_sweep.dat: the THD ({thds[0]:.4g} to {thds[-1]:.4g} %) does not rise "
+                  f"through {level:g} % between {amps[0] * 1e9:.4g} and {amps[-1] * 1e9:.4g} nA")
+
+
+def sweep_thd_name(amp):
+    """The figure name of the THD at one amplitude of a sweep, e.g. thd_pct_20na, thd_pct_2p5na."""
+    return f"thd_pct_{amp * 1e9:.4g}na".replace(".", "p")
+
+
+def sweep_figures(blocks, f0_hz, h0, t_start, noise_f, noise_v):
+    """Figures of mode sweep: THD at each input amplitude (one block of time, amplitude and
+    output current each, amplitudes rising), the amplitude at each THD level of SWEEP_LEVELS,
+    the output noise over f0/2..2 f0, and the dynamic range at each level: the output's rms
+    fundamental h0*A/sqrt(2) over that noise, in dB. Refuses a fundamental more than 20 % from
+    h0*A, a block whose amplitude column is not constant, amplitudes that do not rise, and a
+    level that the sweep does not cross."""
+    for key, v in (("f0_hz", f0_hz), ("h0", h0)):
+        if not (math.isfinite(v) and v > 0):
+            raise Refused(f"sweep_meta.txt: {key} must be positive, is {v:g}")
+    if not math.isfinite(t_start):
+        raise Refused("sweep_meta.txt: t_start is not finite")
+    if len(blocks) < SWEEP_MIN_POINTS:
+        raise Refused(f"thd_sweep.dat: {len(blocks)} amplitudes, at least {SWEEP_MIN_POINTS} needed")
+    amps, thds, figs = [], [], []
+    for i, (_, rows) in enumerate(blocks, 1):
+        amp = rows[0, 1]
+        if not amp > 0 or np.any(rows[:, 1] != amp):
+            raise Refused(f"thd_sweep.dat: block {i}: the amplitude column is not one positive value")
+        if amps and not amp > amps[-1]:
+            raise Refused(f"thd_sweep.dat: block {i}: amplitude {amp:.4g} A does not rise from {amps[-1]:.4g} A")
+        a, _ = harmonics(rows[:, 0], rows[:, 2], f0_hz, t_start, name=f"thd_sweep.dat block {i}")
+        dev = a[0] / (h0 * amp) - 1
+        if abs(dev) > FUND_TOL:
+            raise Refused(f"thd_sweep.dat: block {i}: fundamental {a[0] * 1e9:.4g} nA is "
+                          f"{dev * 100:+.1f} % from h0*amp = {h0 * amp * 1e9:.4g} nA (limit 20 %)")
+        thd = 100 * math.sqrt(float(np.sum((a[1:] / a[0]) ** 2)))
+        amps.append(amp)
+        thds.append(thd)
+        figs.append((sweep_thd_name(amp), thd))
+    noise = noise_figures(noise_f, noise_v, f0_hz)[0][1] * 1e-9
+    figs.append(("out_noise_na", noise * 1e9))
+    for level in SWEEP_LEVELS:
+        amp = _level_amplitude(amps, thds, level)
+        tag = f"{level:g}".replace(".", "p")
+        figs.append((f"amp_{tag}pct_na", amp * 1e9))
+        figs.append((f"dr_{tag}pct_db", 20 * math.log10(h0 * amp / math.sqrt(2) / noise)))
+    return figs
+
+
+# ---------------------------------------------------------------------------------------------
 # Start-up
 
 def _startup_names(names, k, name):
@@ -673,7 +734,15 @@ def _startup_dir(d, notes):
                            meta["t_to"], notes=notes, names=blocks[0][0][1:], scales=scales)
 
 
-_MODES = {"ac": _ac_dir, "thd": _thd_dir, "noise": _noise_dir, "startup": _startup_dir}
+def _sweep_dir(d, notes):
+    meta = read_meta(d, "sweep_meta.txt", ("f0_hz", "h0", "t_start"))
+    blocks = read_wrdata(d, "thd_sweep.dat", 3)
+    noise = _one_block(read_wrdata(d, "noise.dat", 2), "noise.dat")
+    return sweep_figures(blocks, meta["f0_hz"], meta["h0"], meta["t_start"], noise[:, 0], noise[:, 1])
+
+
+_MODES = {"ac": _ac_dir, "thd": _thd_dir, "noise": _noise_dir, "startup": _startup_dir,
+          "sweep": _sweep_dir}
 
 
 def measure_dir(mode, directory, notes=None):

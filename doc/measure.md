@@ -6,7 +6,7 @@ under 20 s).
 
 ## Use
 
-    python3 -m unaband.measure MODE [DIR]        MODE: ac | thd | noise | startup
+    python3 -m unaband.measure MODE [DIR]        MODE: ac | thd | noise | startup | sweep
 
 Run from the project root (a bench's `post = "python3 -m unaband.measure ac"`). DIR defaults to
 `$SIGNOFF_DIR`; neither given is a refusal.
@@ -48,6 +48,7 @@ not a finite number, a missing final newline. Extra names are ignored.
 | ac | `ac.dat`: 8 blocks, TUNE codes 0..7 in order | `frequency code hre him` (H = Iout/Iin; e.g. `let code = real(frequency)*0 + 3` and `wrdata ac.dat code h` with h complex) |
 | thd | `thd.dat` (amp_a), `thd_half.dat` (amp_a/2): one block each; `thd_meta.txt`: `f0_hz amp_a h0 t_start` | `time iout` |
 | noise | `noise.dat`: one block; `noise_meta.txt`: `f0_hz` | `frequency onoise` (A/√Hz; via a 1 Ω CCVS, V/√Hz) |
+| sweep | `thd_sweep.dat`: one block an amplitude, amplitudes rising; `noise.dat`: one block; `sweep_meta.txt`: `f0_hz h0 t_start` | `time amp iout` (thd_sweep.dat), `frequency onoise` (noise.dat) |
 | startup | `startup.dat`: one block; `startup_meta.txt`: `i0_nom_a t_from t_to`, and `scale_NAME` for a current whose nominal is not 1 × I0 | `time NAME1 … NAMEk`, k ≥ 1 currents as the header names them (A, positive) |
 
 A single-block file with two blocks (a rerun appended to a stale file) is refused, as is an
@@ -89,6 +90,17 @@ are the exact DFT bins K·k (peak amplitudes). HDk = |Hk|/|H1|.
 edges interpolated linearly. Printed: `out_noise_na` = √integral in nA rms. Refused: the grid
 does not reach f0/2 and 2·f0; fewer than 10 grid points in the band; a negative density.
 
+**sweep** (the datasheet's THD curve and dynamic range, outside the sign-off): each block of
+`thd_sweep.dat` is analysed as the full run of **thd**, at its own amplitude A.
+- Printed: `thd_pct_<A in nA>na` for each block (a decimal point written `p`, e.g.
+  `thd_pct_2p5na`); `out_noise_na` as **noise**; then for 1 % and 2 % THD the amplitude where the
+  THD first rises through that level (log-log interpolation between the bracketing amplitudes),
+  `amp_1pct_na` and `amp_2pct_na`, and the dynamic range `dr_1pct_db` and `dr_2pct_db` =
+  20·log10(h0·A/√2 / noise).
+- Refused: fewer than 3 blocks; an amplitude column that is not one positive value in its block;
+  amplitudes that do not rise; a fundamental more than 20 % from h0·A; a level that the THD does
+  not rise through inside the sweep; the refusals of **thd** and **noise**.
+
 **startup**: the header line of `startup.dat` names the currents, and the number of names sets
 the number of columns. The start-up bench, for example, writes `time ib1 ibf ibs icopy id1` (the
 bias outputs IB1, IBF and IBS, the input stage's copy current and conveyor 1's follower
@@ -120,6 +132,7 @@ current) and in memory, printed with ngspice's 9 digits. The command line adds 1
 | Q 4–6 on a coarse grid | f0, Q, H0 | 1e-6, or the refusal "too coarse"; never a wrong figure |
 | sums of harmonics (e.g. HD2 2 %, HD3 0.5 %; HD2 0.1 %) on non-uniform time grids, a start-up ring before `t_start` | fundamental | 1e-4 relative |
 |  | each HDk, THD | 0.0005 percentage points (grids of 40 points a period or more before jitter); 0.002 points on 20..60 |
+| THD sweep: HD2 in proportion to A (HD3 a tenth of it), 5 to 60 nA; twice the distortion | THD at each A; amp_1pct_na; dr_1pct_db | 0.0005 points; 1e-3 relative (twice the distortion halves it within 2e-3); 0.01 dB |
 | flat noise density | out_noise_na | 1e-9 relative (exact) |
 | 1/f density | out_noise_na | 5e-4 relative at 50 points a decade, 1.5e-4 at 100 |
 | settling exponentials, a bump inside the window, three currents or five with scales 1, 1, 2.5, 0.5, 1 | settle_pct | 1e-3 relative; finals 1e-6 |
@@ -128,7 +141,8 @@ current) and in memory, printed with ngspice's 9 digits. The command line adds 1
 
 Each refusal class above is tested. Most are committed cases under `tests/cases/garbled/` (each
 `expect.txt` names the mode and a piece of the message), checked for exit 2, one stderr line and
-an empty stdout. A code that is not an integer, a frequency that is not positive and a sweep too
-coarse for its peak are tested on arrays only; zero-byte files, a missing DIR and bad arguments are checked in a temporary
+an empty stdout. A code that is not an integer, a frequency that is not positive, a sweep too
+coarse for its peak and the refusals of mode sweep are tested on arrays only (mode sweep's
+command line on a temporary folder); zero-byte files, a missing DIR and bad arguments are checked in a temporary
 folder. Tests that fail are never removed: they are listed in `tests/misses.md` and run as
 strict expected failures.
