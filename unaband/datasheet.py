@@ -3,8 +3,8 @@
     python3 -m unaband.datasheet   (make datasheet)
 
 The figures come from doc/signoff-figures.csv and doc/signoff-codes.csv (make record, after a
-whole sign-off run), the budget from doc/budget.csv (make budget) and the limits from the
-sign-off configuration. A missing file, row or corner stops it; no figure is made up.
+whole sign-off run), the budget from doc/budget.csv (make budget), the dynamic range from
+doc/dynamic-range.csv (make curves) and the limits from the sign-off configurations. A missing file, row or corner stops it; no figure is made up.
 """
 
 import csv
@@ -29,6 +29,8 @@ ROWS = (
     ("f0_tune3", "", "Centre frequency f0", "TUNE=3", EXTRACTED, 4),
     ("f0_tune3_mismatch", "", "Centre frequency f0, with mismatch", "TUNE=3, 30 samples",
      EXTRACTED, 4),
+    ("macro_f0_tune3", "", "Centre frequency f0, whole macro", "TUNE=3, macro extracted flat",
+     EXTRACTED, 4),
     ("f0_tune3_transducer", "c0=1n", "Centre frequency f0, bulk piezo", "TUNE=3, C0 = 1 nF, tt",
      EXTRACTED, 4),
     ("tune_ratio", "", "Tuning span f0(7)/f0(0)", "", EXTRACTED, 3),
@@ -43,12 +45,12 @@ ROWS = (
     ("startup_2n", "c0=2n", "Bias error 100 us after power-up", "C0 = 2 nF", EXTRACTED, 2),
     ("retune", "", "Bias error 100 us after a TUNE load", "loads 0, 7, 3 from the RTL",
      EXTRACTED, 2),
-    ("input_step", "c0=47p", "Input stage step overshoot", "C0 = 47 pF, every code", SCHEMATIC, 2),
-    ("input_step", "c0=1n", "Input stage step overshoot", "C0 = 1 nF", SCHEMATIC, 2),
+    ("input_step", "c0=47p", "Input stage step overshoot", "C0 = 47 pF, every code", EXTRACTED, 2),
+    ("input_step", "c0=1n", "Input stage step overshoot", "C0 = 1 nF", EXTRACTED, 2),
     ("input_flat", "c0=47p", "Input stage transfer flatness", "f0/2 to 2 f0, every code",
-     SCHEMATIC, 2),
-    ("input_copy", "c0=47p", "Input stage DC copy over I0", "TUNE=0, 30 samples", SCHEMATIC, 3),
-    ("bias_startup", "", "Bias alone, error 100 us after power-up", "", SCHEMATIC, 2),
+     EXTRACTED, 2),
+    ("input_copy", "c0=47p", "Input stage DC copy over I0", "TUNE=0, 30 samples", EXTRACTED, 3),
+    ("bias_startup", "", "Bias alone, error 100 us after power-up", "", EXTRACTED, 2),
     ("model_f0", "", "Model f0 against the transistors", "worst code", MODEL, 3),
     ("f0_drift", "", "f0 drift, -40 to 85 C", "worst code, tt", MODEL, 3),
 )
@@ -86,7 +88,7 @@ def figures():
 
 def limits():
     rows = {}
-    for name in ("unaband.limits.toml", "unaband.toml"):
+    for name in ("unaband.limits.toml", "unaband.toml", "macro.toml"):
         with open(os.path.join(ROOT, "signoff", name), "rb") as fh:
             for spec in tomllib.load(fh).get("spec", []):
                 rows[spec["name"]] = spec
@@ -140,6 +142,16 @@ def codes_table():
         out.append(f"| {k} | {(7 + 3 * k) / 7:.3f} | {f0[('ss_cold', k)][0]:.1f} | "
                    f"{f0[('tt', k)][0]:.1f} | {f0[('ff_hot', k)][0]:.1f} | {f0[('tt', k)][1]:.1f} |")
     return first, out, [f0[("tt", k)][0] for k in range(8)]
+
+
+def dynamic_range():
+    first, lines = read_csv("dynamic-range.csv")
+    rows = list(csv.DictReader(lines))
+    if not any(r["figure"].startswith("dynamic range") for r in rows):
+        raise DatasheetError("doc/dynamic-range.csv holds no dynamic range")
+    table = ["| figure | value | unit |", "|---|---|---|"]
+    table += [f"| {r['figure']} | {r['value']} | {r['unit']} |" for r in rows if not r["figure"].startswith("THD at")]
+    return first, table
 
 
 def budget_tables():
@@ -215,14 +227,17 @@ distortion by three. An output gain of 3, outside the inductor loop, restores H0
 
 ## Pins
 
-| pin | direction | description |
-|---|---|---|
-| VDD | supply | 1.62 to 1.98 V |
-| VSS | supply | ground |
-| VMID | input | mid-rail reference, VDD/2, from the platform |
-| PIN | input | transducer current; held at about 0.45 to 0.64 V with no DC drawn |
-| OUT | output | standing current of about 3.2·I0 plus the signal, into an nfet diode (W/L = 10/4) |
-| TUNE0, TUNE1, TUNE2 | input | TUNE code, logic levels (0 or VDD), from the TUNE register |
+The macro `unaband` is {macro_size}. Its pins lie on its edges, on metal 3 (VDD and VSS are
+metal-4 rails the full height of the macro).
+
+| pin | side | direction | description |
+|---|---|---|---|
+| VDD | left, rail | supply | 1.62 to 1.98 V |
+| VSS | right, rail | supply | ground |
+| VMID | left | input | mid-rail reference, VDD/2, from the platform |
+| PIN | left | input | transducer current; held at about 0.45 to 0.64 V with no DC drawn |
+| OUT | right | output | standing current of about 3.2·I0 plus the signal, into an nfet diode (W/L = 10/4) |
+| TUNE0, TUNE1, TUNE2 | bottom | input | TUNE code, logic levels (0 or VDD), from the TUNE register |
 
 ## Operating conditions
 
@@ -264,16 +279,17 @@ Figures from {codes_run}.
 
 Figures come from {figures_run}. Typical is the tt corner (1.8 V, 27 C, nominal R and C). Min and
 max span tt, ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C),
-and every mismatch sample where the conditions name samples. Source E is the whole filter's
-transistors with the core extracted from its layout and the input stage and bias as schematics,
-S is a schematic block bench, and M is the Verilog-A model fitted at the corner.
+and every mismatch sample where the conditions name samples. Source E is the transistors with
+every block extracted from its layout (the whole macro, extracted flat, for its own row), S is a
+schematic, and M is the Verilog-A model fitted at the corner.
 
 | parameter | conditions | min | typ | max | unit | limit | source | result |
 |---|---|---|---|---|---|---|---|---|
 {characteristics}
 
-The output noise is a stretch row and is missed. It rises by 1/r behind the input stage, as the
-plan estimated, and is printed by every sign-off run without gating it.
+The output noise is a stretch row and is missed. It is printed by every sign-off run without
+gating it. The project's noise notes split it by device and explain why the single-ended core
+can't reach 2 nA at the distortion that the THD row allows.
 
 The TUNE logic is judged once, with no process corner:
 
@@ -315,11 +331,48 @@ same run. From -40 to 85 C, f0 moves from {t_hi:+.1f} % to {t_lo:+.1f} % of its 
 in the budget. It falls because I0/VT does: the bias's I0 grows more slowly than VT, which the
 fit's temperature coefficient takes from the bias bench at -40 and 85 C.
 
-![Core layout](../layout/unaband_core.png)
+![THD against input amplitude](plots/thd_amplitude.png)
 
-The drawn core (`make layout`): both conveyors, the buffer, the output gain and the
-common-centroid array of C1 and C2 with its dummy ring.
+THD of the output current against the input amplitude at f0, TUNE=0, tt, on the extracted
+blocks. THD is almost all HD2 and grows in proportion to the amplitude.
+
+![Output noise spectrum](plots/noise_spectrum.png)
+
+Output noise current density at TUNE=3, tt, with C0 = 47 pF, on the extracted blocks. The
+shaded band is f0/2 to 2 f0, over which the noise row integrates.
+
+## Dynamic range
+
+The input amplitude at which the THD reaches 1 % and 2 % at TUNE=0, set against the output
+noise integrated over f0/2 to 2 f0 at the same code. The dynamic range is the output's rms
+fundamental at that amplitude over the noise.
+
+{dynamic}
+
+Figures and the two curves above from {dynamic_run}.
+
+## Layout
+
+![Macro layout](../layout/unaband.png) ![Core layout](../layout/unaband_core.png)
+
+The macro (left, `make layout`) places the input stage and the bias in a strip under the core,
+with one wiring channel between them and the VDD and VSS rails along the long edges. The core
+(right) holds both conveyors, the buffer, the output gain and the common-centroid array of C1 and
+C2 with its dummy ring.
 """
+
+
+def macro_text():
+    """The macro's size from the recorded area and the drawing's bounding box."""
+    import klayout.db as db
+
+    path = os.path.join(ROOT, "build", "layout", "unaband.gds")
+    if not os.path.exists(path):
+        raise DatasheetError("build/layout/unaband.gds is missing: run make layout")
+    layout = db.Layout()
+    layout.read(path)
+    box = layout.top_cell().dbbox()
+    return f"{box.width():.1f} um wide and {box.height():.1f} um high ({box.area() / 1e6:.3f} mm²)"
 
 
 def main():
@@ -346,6 +399,8 @@ def main():
                          f"{'met' if met else 'missed'} |")
         codes_run, codes, f0_codes = codes_table()
         budget_run, budget, worst, sources = budget_tables()
+        dynamic_run, dynamic = dynamic_range()
+        macro_size = macro_text()
         rc_high = (float(sources["resistor, high R"]["f0_min_pct"])
                    + float(sources["capacitor, high C"]["f0_min_pct"]))
         temperature = sources["temperature, -40 to 85 C"]
@@ -357,14 +412,17 @@ def main():
 
     def run_name(first):
         name = first.split("; do not edit")[0]
-        if "(make record) from " in name:
-            return name.split("(make record) from ", 1)[1]
+        for maker in ("(make record) from ", "(make curves) from "):
+            if maker in name:
+                return name.split(maker, 1)[1]
         return name.split("Written by ", 1)[-1]
 
     text = TEXT.format(codes="\n".join(codes), codes_run=run_name(codes_run),
                        figures_run=run_name(figures_run),
                        characteristics="\n".join(characteristics), logic="\n".join(logic),
                        budget="\n".join(budget), budget_run=run_name(budget_run),
+                       dynamic="\n".join(dynamic), dynamic_run=run_name(dynamic_run),
+                       macro_size=macro_size,
                        sigma_pct=worst["f0_tune3_sigma_over_mean_pct"],
                        sigma_corner=worst["corner"], f0_low=min(f0_codes),
                        f0_high=max(f0_codes), rc_high=rc_high, f0_ss=f0_ss, f0_tt=f0_tt,

@@ -1,8 +1,9 @@
 """Record the figures and curves of the last whole sign-off run for the datasheet and the budget.
 
-    python3 -m unaband.record [--run build/signoff/unaband]   (make record)
+    python3 -m unaband.record [--run build/signoff/unaband] [--macro build/signoff/macro]   (make record)
 
-Reads the run's spec/values.csv and report.json and writes doc/signoff-figures.csv: for each row
+Reads the run's spec/values.csv and report.json, with those of the macro's run, and writes
+doc/signoff-figures.csv: for each row
 and corner (samples pooled, other conditions kept), the count, min, max, mean and sigma of the
 figure, its unit and the netlist it came from, and doc/signoff-codes.csv: f0 at each code and
 corner from the model bench's table, transistors beside the model. The first line of each names
@@ -56,6 +57,7 @@ def commit():
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--run", default=os.path.join(ROOT, "build", "signoff", "unaband"))
+    ap.add_argument("--macro", default=os.path.join(ROOT, "build", "signoff", "macro"))
     args = ap.parse_args(argv)
     try:
         import matplotlib  # noqa: F401
@@ -64,16 +66,20 @@ def main(argv=None):
         return 1
     values = os.path.join(args.run, "spec", "values.csv")
     report = os.path.join(args.run, "report.json")
+    macro_values = os.path.join(args.macro, "spec", "values.csv")
     try:
         verdict = json.load(open(report))["verdict"]
+        macro_verdict = json.load(open(os.path.join(args.macro, "report.json")))["verdict"]
         rows = list(csv.DictReader(open(values)))
+        macro_rows = list(csv.DictReader(open(macro_values)))
         codes = code_table(args.run)
     except (OSError, KeyError, ValueError) as e:
         print(f"record: can't read the run in {args.run}: {e}", file=sys.stderr)
         return 1
-    if not rows:
-        print(f"record: {values} holds no figures", file=sys.stderr)
+    if not rows or not macro_rows:
+        print(f"record: {values if not rows else macro_values} holds no figures", file=sys.stderr)
         return 1
+    rows += macro_rows
 
     groups = {}
     for r in rows:
@@ -96,8 +102,8 @@ def main(argv=None):
 
     when = datetime.datetime.fromtimestamp(os.path.getmtime(report)).strftime("%Y-%m-%d")
     first = (f"# Written by unaband/record.py (make record) from signoff run "
-             f"signoff/unaband.toml of {when} at commit {commit()}, verdict {verdict}; "
-             f"do not edit\n")
+             f"signoff/unaband.toml and signoff/macro.toml of {when} at commit {commit()}, "
+             f"verdicts {verdict} and {macro_verdict}; do not edit\n")
     with open(CODES_OUT, "w", newline="") as fh:
         fh.write(first)
         w = csv.writer(fh, lineterminator="\n")
