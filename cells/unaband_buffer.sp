@@ -6,16 +6,16 @@ XMBC VBC NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 m=2 mult=2 as=0.58 ad=0.58 
 XMPC VBC VBC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=12 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; W/L 1/12 of the cascodes: VSG about 0.2 V above them
 
 * input, c' into NC, c into the output mirror
-XMC0 N0 ZIN VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 ; 30 um2 for sigma(c/c'); W/L 13 keeps weak inversion: high gm/C at ZIN
-XMK0 ZIN VBC N0 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 ; cascode: VSD(MC0) near VSD(MC1), VSD(MC2)
-XMC1 N1 ZIN VDD VDD sky130_fd_pr__pfet_01v8 w=26.2 l=1.5 as=7.598 ad=7.598 ps=52.98 pd=52.98 ; c' = 1.31 = (I3/Is)/(a*b)
-XMK1 OUTC VBC N1 VDD sky130_fd_pr__pfet_01v8 w=26.2 l=0.5 as=7.598 ad=7.598 ps=52.98 pd=52.98 ; cascode: output resistance at NC (inductor loss)
-XMC2 N2 ZIN VDD VDD sky130_fd_pr__pfet_01v8 w=21 l=1.5 as=6.09 ad=6.09 ps=42.58 pd=42.58 ; c = 1.05
-XMK2 NO VBC N2 VDD sky130_fd_pr__pfet_01v8 w=21 l=0.5 as=6.09 ad=6.09 ps=42.58 pd=42.58 ; cascode
+XMC0 N0 ZIN VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1.5 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; 30 um2 for sigma(c/c'); W/L 13 keeps weak inversion: high gm/C at ZIN
+XMK0 ZIN VBC N0 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; cascode: VSD(MC0) near VSD(MC1), VSD(MC2)
+XMC1 N1 ZIN VDD VDD sky130_fd_pr__pfet_01v8 w=13.1 l=1.5 m=2 mult=2 as=3.799 ad=3.799 ps=26.78 pd=26.78 ; c' = 1.31 = (I3/Is)/(a*b)
+XMK1 OUTC VBC N1 VDD sky130_fd_pr__pfet_01v8 w=13.1 l=0.5 m=2 mult=2 as=3.799 ad=3.799 ps=26.78 pd=26.78 ; cascode: output resistance at NC (inductor loss)
+XMC2 N2 ZIN VDD VDD sky130_fd_pr__pfet_01v8 w=10.5 l=1.5 m=2 mult=2 as=3.045 ad=3.045 ps=21.58 pd=21.58 ; c = 1.05
+XMK2 NO VBC N2 VDD sky130_fd_pr__pfet_01v8 w=10.5 l=0.5 m=2 mult=2 as=3.045 ad=3.045 ps=21.58 pd=21.58 ; cascode
 
 * output gain, outside the inductor loop
 XNO NO NO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; c branch into an nfet diode
 XNO2 PO NO VSS VSS sky130_fd_pr__nfet_01v8 w=4.02 l=8 as=1.166 ad=1.166 ps=8.62 pd=8.62 ; 1.005:1 centres H0 over the corners on the extraction
-XPO PO PO VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 ; pfet diode
-XPOUT OUT PO VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 m=3 mult=3 as=5.8 ad=5.8 ps=40.58 pd=40.58 ; gain 3 = 1/r
+XPO PO PO VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; pfet diode
+XPOUT OUT PO VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 m=6 mult=6 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; gain 3 = 1/r
 .ends unaband_buffer

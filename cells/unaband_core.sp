@@ -8,8 +8,8 @@ XMB IB1 IB1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 m=4 mult=4 as=0.58 ad=0.58 
 
 * conveyor 1: follower and its X sink
 XMS1 IN IB1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 m=4 mult=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; X1 sink I0
-XMX1 D1 NC IN VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 ; follower as conveyor 2's
-XMP1 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=2 as=3.625 ad=3.625 ps=25.58 pd=25.58 ; mirror a's diode alone: VDS of MX1 as MX2's
+XMX1 D1 NC IN VSS sky130_fd_pr__nfet_01v8 w=10 l=1 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; follower as conveyor 2's, its fingers interleaved with MX2's
+XMP1 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=6.25 l=2 m=2 mult=2 as=1.8125 ad=1.8125 ps=13.08 pd=13.08 ; mirror a's diode alone: VDS of MX1 as MX2's
 
 * conveyor 2, the buffer and the NC sink
 XCV2 VDD VSS VMID IN ZIN IB1 unaband_cccii

@@ -143,6 +143,11 @@ class Channel:
     def label(self, net, text=None):
         labels.append(((69, 5), text or net, min(self.xs[net]), self.y[net]))
 
+    def port(self, net, x):
+        """The net's track runs on to x at the cell's left edge, where the label sits."""
+        self.xs[net].append(x)
+        labels.append(((69, 5), net, x, self.y[net]))
+
 
 def riser(net, x, channels, y_top=None):
     ys = [channel.y[net] for channel in channels if net in channel.y]
@@ -178,37 +183,57 @@ def gate_drop(channel, device, index=0):
 
 
 # the sinks: every sink of the core is a count of MB's 2/16 unit, so all 20 units form one group
-# in two rows, each pair of units symmetric about the group's centre, with dummies at the ends.
-# XMS3 and XMZN have odd counts: their odd units share the centre column, one in each row.
+# of three rows of seven with a dummy at each end. XMS3 and XMZN have odd counts, so the centre
+# unit is a dummy and each of the two takes one unit in the middle row and a mirrored pair in
+# the outer rows; every other device is in pairs about the centre.
 DRAIN = {"XMB": "IB1", "XMS1": "IN", "XCV2.XMS": "IN", "XMS3": "NC", "XMZN": "ZR", "XBUF.XMBC": "VBC", "dummy": "VSS"}
-SINKS = [["dummy", "dummy", "XBUF.XMBC", "XMS1", "XMS3", "XMB", "XMS3", "XMB", "XMZN", "XMS3", "XMS1", "XCV2.XMS", "dummy"],
-         ["dummy", "XCV2.XMS", "XMS1", "XMS3", "XMZN", "XMB", "XMZN", "XMB", "XMS3", "XMS1", "XBUF.XMBC", "dummy", "dummy"]]
+SINKS = [["XBUF.XMBC", "XMS1", "XMS3", "XMS3", "XMZN", "XMB", "XCV2.XMS"],
+         ["XMS1", "XMZN", "XMB", "dummy", "XMB", "XMS3", "XMS1"],
+         ["XCV2.XMS", "XMB", "XMS3", "XMS3", "XMZN", "XMS1", "XBUF.XMBC"]]
 
 
 def sink_row(names, channel):
+    names = ["dummy", *names, "dummy"]
     y_tap = channel.top + 600
-    specs = [(2000, ["VSS", (16000, "VSS" if name == "dummy" else "IB1", "top"), DRAIN[name]]) for name in names]
+    gates = ["VSS" if name == "dummy" else "IB1" for name in names]
+    specs = [(2000, ["VSS", (16000, gate, "top"), DRAIN[name]]) for name, gate in zip(names, gates)]
     row = place(X0, y_tap + 910, specs, "nsdm", channel)
-    active = [n for n, name in enumerate(names) if name != "dummy"]
-    for first, last in ((0, active[0] - 1), (active[0], active[-1]), (active[-1] + 1, len(row) - 1)):
-        head_bar(row[first].gates[0], row[last].gates[0], row[0].top_head)
-    gate_drop(channel, row[0])
-    gate_drop(channel, row[-1])
-    gate_drop(channel, row[names.index("XMB")])
+
+    # one gate strap for each run of units on the same gate net
+    first = 0
+    for n in range(1, len(row) + 1):
+        if n == len(row) or gates[n] != gates[first]:
+            head_bar(row[first].gates[0], row[n - 1].gates[0], row[0].top_head)
+            gate_drop(channel, row[(first + n - 1) // 2])
+            first = n
     ptap_row(X0 - 1000, row[-1].x1 + 1000, y_tap, channel)
-    return row
+    return list(zip(names, row))
 
 
-ch4 = Channel(1000, ["VSS", "IN", "NC", "ZR", "VBC", "IB1"], power=["VSS"])
-row = sink_row(SINKS[1], ch4)
-ch3 = Channel(row[0].top_head + 1200, ["VSS", "IN", "NC", "ZR", "VBC", "IB1"], power=["VSS"])
-row = sink_row(SINKS[0], ch3)
+sink_channels, sink_units = [], []
+y = 1000
+for names in SINKS:
+    channel = Channel(y, ["VSS", "IN", "NC", "ZR", "VBC", "IB1"], power=["VSS"])
+    units = sink_row(names, channel)
+    sink_channels.append(channel)
+    sink_units += units
+    y = units[0][1].top_head + 1200
 
-# p-row in one n-well inside an n-tap ring, n-row beside it, both over one channel. Every finger
-# is as wide as its schematic device, or at least 7 um where that is wider: the kit's models are
-# binned by the finger's W and vary with it inside a bin.
-ch1 = Channel(row[0].top_head + 1200, ["VSS", "IN", "VMID", "D1", "D", "E", "ZIN", "NO", "PO", "OUT", "N0", "N1", "N2",
-                                       "NC", "VBC", "ZR", "VDD"], power=["VSS", "VDD"])
+# common centroid: each sink's units centred on the group's centre unit
+centre = sink_units[len(sink_units) // 2][1]
+for name in sorted(set(DRAIN) - {"dummy"}):
+    mine = [device for unit, device in sink_units if unit == name]
+    dx = sum(device.gate_x(0) for device in mine) / len(mine) - centre.gate_x(0)
+    dy = sum(device.y0 for device in mine) / len(mine) - centre.y0
+    if abs(dx) > 2 or abs(dy) > 2:
+        raise SystemExit(f"{name} is off the sink group's centre by ({dx:.0f}, {dy:.0f}) nm")
+
+# p-row in one n-well inside an n-tap ring, n-row beside it, both over one channel. The schematic
+# carries every finger as drawn, since the kit's models are binned by the finger's W and vary
+# with it inside a bin. The loop nodes E, ZIN and D take the tracks nearest the rows, for short
+# drops, with VBC between E and ZIN, which swing in antiphase.
+ch1 = Channel(y, ["VSS", "IN", "VMID", "NO", "PO", "OUT", "N0", "N1", "N2", "NC", "ZR", "E",
+                 "VBC", "ZIN", "D", "D1", "VDD"], power=["VSS", "VDD"])
 y_ring = ch1.top + 800
 y_row = y_ring + 1110
 
@@ -241,13 +266,17 @@ head_bar(stacks[0].gates[1], (x, x + 165), stacks[0].bottom_head, metal=False)
 cut("mcon", x, stacks[0].bottom_head)
 ch1.drop("VBC", x, stacks[0].bottom_head + 145)
 
-# mirror a (XCV2.XMP1, XMP2) beside conveyor 1's diode XMP1
-specs = [(12500, ["VDD", (2000, gate, "top"), drain]) for gate, drain in (("D1", "D1"), ("D", "D"), ("D", "E"))]
+# mirror a: conveyor 2's diode XCV2.XMP1 (B) and output XMP2 (C) as B C C B on one diffusion,
+# conveyor 1's diode XMP1 (A) outside them, and a dummy at each end
+specs = [(6250, ["VDD", (2000, "VDD", "top"), "VDD", (2000, "D1", "top"), "D1"]),
+         (6250, ["D", (2000, "D", "top"), "VDD", (2000, "D", "top"), "E", (2000, "D", "top"), "VDD", (2000, "D", "top"), "D"]),
+         (6250, ["D1", (2000, "D1", "top"), "VDD", (2000, "VDD", "top"), "VDD"])]
 mirror_a = place(x + 1500, y_row, specs, "psdm", ch1)
-head_bar(mirror_a[0].gates[0], mirror_a[0].gates[0], mirror_a[0].top_head)
-head_bar(mirror_a[1].gates[0], mirror_a[2].gates[0], mirror_a[1].top_head)
-gate_drop(ch1, mirror_a[0])
-gate_drop(ch1, mirror_a[1])
+for device, index in ((mirror_a[0], 0), (mirror_a[0], 1), (mirror_a[2], 0), (mirror_a[2], 1)):
+    head_bar(device.gates[index], device.gates[index], device.top_head)
+    gate_drop(ch1, device, index)
+head_bar(mirror_a[1].gates[0], mirror_a[1].gates[-1], mirror_a[1].top_head)
+gate_drop(ch1, mirror_a[1], 1)
 
 # n-tap ring around the p-row's well
 x_left, x_right = X0 - 1500, mirror_a[-1].x1 + 1500
@@ -263,30 +292,35 @@ box("nwell", x_left - 180, y_ring - 180, x_right + 180, y_top + 590)
 cut("mcon", x_left + 700, y_ring + 205)
 ch1.drop("VDD", x_left + 700, y_ring + 350)
 
-# n-row: mirror b, the followers (ABBA) and the output-gain mirror
+# n-row: the followers (A B B A), mirror b as N2 N1 N1 N2 with E in the middle and a dummy at
+# each end, and the output-gain mirror
 y_tap = ch1.top + 600
 y_row = y_tap + 910
-specs = [(2000, ["VSS", (8000, "E", "top"), "E"]), (2000, ["VSS", (8000, "E", "top"), "ZIN"])]
-mirror_b = place(x_right + 3000, y_row, specs, "nsdm", ch1)
-head_bar(mirror_b[0].gates[0], mirror_b[1].gates[0], mirror_b[0].top_head)
-gate_drop(ch1, mirror_b[0])
 parts = ["D1", (1000, "NC", "top"), "IN", (1000, "VMID", "top"), "D", (1000, "VMID", "top"), "IN", (1000, "NC", "top"), "D1"]
-followers = place(mirror_b[-1].x1 + 2000, y_row, [(10000, parts)], "nsdm", ch1)[0]
+followers = place(x_right + 3000, y_row, [(10000, parts)], "nsdm", ch1)[0]
 for first, last in ((0, 0), (1, 2), (3, 3)):
     head_bar(followers.gates[first], followers.gates[last], followers.top_head)
 for index in (0, 1, 3):
     gate_drop(ch1, followers, index)
 
+specs = [(1000, ["VSS", (8000, "VSS", "top"), "VSS"]),
+         (1000, ["ZIN", (8000, "E", "top"), "VSS", (8000, "E", "top"), "E", (8000, "E", "top"), "VSS", (8000, "E", "top"), "ZIN"]),
+         (1000, ["VSS", (8000, "VSS", "top"), "VSS"])]
+mirror_b = place(followers.x1 + 2000, y_row, specs, "nsdm", ch1)
+for device in mirror_b:
+    head_bar(device.gates[0], device.gates[-1], device.top_head)
+    gate_drop(ch1, device, len(device.gates) // 2)
+
 specs = [(4000, ["VSS", (8000, "NO", "top"), "NO"]), (4020, ["VSS", (8000, "NO", "top"), "PO"])]
-output_n = place(followers.x1 + 2000, y_row, specs, "nsdm", ch1, top_head=y_row + 4020 + HEAD)
+output_n = place(mirror_b[-1].x1 + 2000, y_row, specs, "nsdm", ch1, top_head=y_row + 4020 + HEAD)
 head_bar(output_n[0].gates[0], output_n[1].gates[0], output_n[0].top_head)
 gate_drop(ch1, output_n[0])
 
-ptap_row(mirror_b[0].x0 - 1000, output_n[-1].x1 + 1000, y_tap, ch1)
+ptap_row(followers.x0 - 1000, output_n[-1].x1 + 1000, y_tap, ch1)
 
 # risers, each near its net's pins
-channels = [ch1, ch3, ch4]
-x_riser = {"NC": 80000, "VBC": 104000, "IB1": 110000, "ZR": 118000, "VSS": 200000}
+channels = [ch1, *sink_channels]
+x_riser = {"NC": 80000, "VBC": 104000, "IB1": 110000, "ZR": 118000, "VSS": grid(output_n[-1].x1 + 2500)}
 for net in ["VBC", "IB1"]:
     riser(net, x_riser[net], channels)
 
@@ -367,17 +401,14 @@ cut("via3", x_gap, y_in)
 riser("IN", x_gap, channels, y_in + 250)
 riser("VSS", x_riser["VSS"], channels, ay + 500)
 
+# ports at the left edge, each with its own column clear of met3 for a riser from below, and
+# conveyor 1's mirror node D1 for the start-up bench's probe
+for channel, net, x in ((sink_channels[0], "VSS", 1000), (sink_channels[0], "IN", 2000), (sink_channels[0], "IB1", 3000),
+                        (ch1, "VMID", 4000), (ch1, "OUT", 5000), (ch1, "VDD", 6000)):
+    channel.port(net, x)
+ch1.label("D1")
 for channel in channels:
     channel.finish()
-
-# ports, and conveyor 1's mirror node D1 for the start-up bench's probe
-ch1.label("VDD")
-ch1.label("OUT")
-ch1.label("D1")
-ch1.label("VMID")
-ch4.label("VSS")
-ch4.label("IN")
-ch4.label("IB1")
 
 # output
 layout = db.Layout()

@@ -87,6 +87,25 @@ runs were plain ngspice decks with ideal I0 sources, in a scratch folder that is
   loop nodes' risers beside their pins. The extraction now reads 244.5 kHz, Q 2.50 to 2.52 and H0
   0.525 at tt, and the output mirror's ratio was trimmed from 1.03 to 1.005 to centre H0 on it.
 
+### The schematic simulated wide devices that the layout draws as fingers
+- Failed: the buffer's c and c' (26.2 and 21 um), its input (20 um), the output mirror (20 um)
+  and both followers (20 um) were single devices in the schematic but fingers of 13.1, 10.5 and
+  10 um in the layout, so schematic and extraction sat at different points of the kit's width
+  binning. c' read 1.295 on the schematic and 1.281 with the drawn fingers (`tb_buffer`, tt).
+  The core alone read f0 253.0 kHz at TUNE=3 on the schematic against 244.6 kHz extracted, Q
+  2.46 to 2.48 against 2.50 to 2.52, and H0 1.52 to 1.53 against 1.60 (`signoff sim
+  signoff/core.toml tb_core --corner tt`, with and without `--schematic`).
+- Cause: the kit's models vary with the finger's W, inside a bin as well as across bins.
+- Fix: every device of the core that is drawn in fingers is a kit device with `m=N mult=N` on
+  identical fingers in the schematic, mirrors a and b included. The core's DC operating point on
+  the schematic now equals the extraction's to the printed digits, and so does its AC response
+  once the extraction's wiring capacitances are removed (a scratch deck at tt, TUNE=3, not
+  committed). What is left between the two is the wiring: the core alone reads f0 251.4 kHz on
+  the schematic against 245.2 kHz extracted, Q 2.45 to 2.46 against 2.51 to 2.53, and H0 1.53 to
+  1.54 against 1.60. The Q gap grew from 1.5 % to 2.5 % because the old schematic's low c' had
+  offset part of the wiring's lag. The extracted figures barely moved, so the output mirror keeps
+  its 1.005 trim.
+
 ## Input stage (unaband_input, tb_input)
 
 ### The first detector latched the precharge on
@@ -142,6 +161,32 @@ runs were plain ngspice decks with ideal I0 sources, in a scratch folder that is
 - Failed: 4 markers in KLayout's deck and 24 in Magic's (li.3).
 - Cause: the side strips' li1 stopped 0.16 um short of the top and bottom strips.
 - Fix: the side strips' li1 runs their full height.
+
+### The sink group was not common-centroid
+- Failed: the design review found that the NC sink XMS3 (5 units) and the lead zero's feed XMZN
+  (3 units) put their odd units in the centre column, one in each of the two rows. XMS3's
+  centroid then sat 1.09 um above the group's centre and XMZN's 1.81 um below it, so a gradient
+  across the rows moved I3/I0 and the zero's feed.
+- Cause: with two rows, a device with an odd number of units can't have its centroid on the
+  middle line between them.
+- Fix: three rows of seven units with a dummy at each end. The centre unit is a dummy, and XMS3
+  and XMZN each take one unit in the middle row and mirrored pairs in the outer rows; the other
+  sinks are in pairs about the centre. The counts, and so I3/I0 = 1.25 and the feed of 0.75 I0,
+  are unchanged. `layout/core.py` stops if any sink's centroid is more than 2 nm off the centre.
+  The core grew from 288 to 299 um in height.
+
+### Mirror b's fingers lengthened the loop nodes
+- Failed: with mirrors a and b interdigitated (a as B C C B with conveyor 1's diode outside, b as
+  two fingers of 1/8 um each), the core alone read Q 2.55 to 2.58 and H0 1.63 extracted, against
+  2.50 to 2.52 and 1.60 before (`signoff sim signoff/core.toml tb_core --corner tt`). NC lagged
+  a further 0.34 degrees behind IN at 243 kHz (a scratch deck at TUNE=3).
+- Cause: mirror b's four 8 um gates and two dummies make a row 52 um long, and E and ZIN ran to
+  its ends on tracks deep in the wiring channel, beside each other. E's wiring went from 16 to
+  25 fF and ZIN's from 37 to 47 fF, with 4.2 fF between the two, which swing in antiphase.
+- Fix: mirror b as N2 N1 N1 N2 with E in the middle, the loop nodes E, ZIN and D on the tracks
+  nearest the rows, and VBC between E and ZIN. E's wiring is now 24 fF, ZIN's 41 fF and D's
+  18 fF, NC's lag is back to where it was (88.91 against 88.89 degrees), and the core alone reads
+  Q 2.51 to 2.53 and H0 1.60.
 
 ## Benches
 
