@@ -23,7 +23,7 @@ VCOPY in inj 0
 XCORE vdd 0 vmid in out ib1 unaband_core
 
 * conveyor 1's current, read by a copy of its mirror diode on the core's net D1
-XRD1 rd1 xcore.d1 vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=2 as=3.625 ad=3.625 ps=25.58 pd=25.58
+XRD1 rd1 xcore.d1 vdd vdd sky130_fd_pr__pfet_01v8 w=6.25 l=2 m=2 mult=2 as=1.8125 ad=1.8125 ps=13.08 pd=13.08
 VRD1 rd1 vmid 0
 
 * the code's nominal I0, as a node voltage the control block can read
