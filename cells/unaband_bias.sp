@@ -6,8 +6,8 @@
 XM1 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=8 m=7 mult=7 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; 7 units = 504 um^2 for matching; W/L 7.9: weak inversion (41-43 mV per e-fold up to 1 uA), which the ln K law needs
 XM2 NK NB RS VSS sky130_fd_pr__nfet_01v8 w=9 l=8 m=56 mult=56 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; K = 8: 56 units, same unit as M1 so K is a count
 XC2 PB VC NK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=56 mult=56 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; cascode at switch-unit density: holds M2's drain near V(NB) = VDS of M1, so K does not move with VDD
-XM3 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=143 l=3.5 ad=41.5 as=41.5 pd=286.6 ps=286.6 ; pfet diode of the 1:1 loop mirror; 500 um^2, L in the 2-4 um bin for output resistance; Vsg 1.02 V at ss -40 C
-XM4 NB PB VDD VDD sky130_fd_pr__pfet_01v8 w=143 l=3.5 ad=41.5 as=41.5 pd=286.6 ps=286.6 ; copy of M3 into M1; a 1 % M3/M4 error moves Iref 0.5 % (inside ln K)
+XM3 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=17.875 l=3.5 m=8 mult=8 ad=5.18 as=5.18 pd=36.33 ps=36.33 ; pfet diode of the 1:1 loop mirror; 8 fingers, 500 um^2, L in the 2-4 um bin for output resistance; Vsg 1.02 V at ss -40 C
+XM4 NB PB VDD VDD sky130_fd_pr__pfet_01v8 w=17.875 l=3.5 m=8 mult=8 ad=5.18 as=5.18 pd=36.33 ps=36.33 ; copy of M3 into M1, interdigitated with it; a 1 % M3/M4 error moves Iref 0.5 % (inside ln K)
 * In this kit's nfet_01v8 the beta multiplier gives Iref = (n_s/n_b) VT ln K / R with n_s/n_b about
 * 1.27, not 1, so R is 265 kOhm for Iref = 0.25 uA at 27 C. The conveyors' RX carries the same
 * factor, so f0 still follows only R and C. Five segments of 111.5 um at the kit's width of 0.69 um.
@@ -17,10 +17,10 @@ XR3 R2 R3 VSS sky130_fd_pr__res_high_po w=0.69 l=111.5
 XR4 R3 R4 VSS sky130_fd_pr__res_high_po w=0.69 l=111.5
 XR5 R4 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=111.5
 
-*** cascode level VC = V(NB) + Vgs(switch unit), from a replica branch at unit density (Iref/7)
-XVC VC PB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=3.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; M3 / 7.15: sources Iref/7 = one unit's current; keeps 0.39 V VSD at ss -40 C
+*** cascode level VC = V(NB) + Vgs(switch unit), from a replica branch at about unit density (Iref/8)
+XVC VC PB VDD VDD sky130_fd_pr__pfet_01v8 w=17.875 l=3.5 ad=5.18 as=5.18 pd=36.33 ps=36.33 ; one finger of M3, so the replica carries Iref/8 and the unit drains sit 14 mV under V(NB) at tt; keeps 0.39 V VSD at ss -40 C
 XRS VC VC VR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; replica of one switch unit, diode
-XRU VR VR VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=8 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; replica of one mirror unit, diode: V(VR) = V(NB)
+XRU VR VR VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=8 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; replica of one mirror unit, diode: V(VR) 6 mV under V(NB) at tt
 
 *** start-up: ST goes high only while VC is low (no bias), and the kicker then pulls PB down
 XS1A SA VC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; detector pull-up, 3 in series (L = 45 um): full on at VC = 0, 14 nA at ff 85 C 1.98 V when running; L = 15 because W/L = 0.42/20 stops the ss model at -40 C (Pclm < 0)
@@ -56,9 +56,9 @@ XJ2N G2 G2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.
 XJ2P G2 G2B VC VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; driver pfet sourced from VC
 
 *** I0 reference and its copies
-XP0 PI PI VDD VDD sky130_fd_pr__pfet_01v8 w=143 l=3.5 ad=41.5 as=41.5 pd=286.6 ps=286.6 ; I0 reference diode; 500 um^2; Vsg 1.09 V at ss -40 C TUNE=7 leaves 0.53 V for switch and unit
-XP1 IB1 PI VDD VDD sky130_fd_pr__pfet_01v8 w=143 l=3.5 ad=41.5 as=41.5 pd=286.6 ps=286.6 ; IB1 copy, 500 um^2: sigma(I)/I about 0.5-0.6 % (30-sample spread); separate instance
-XPF IBF PI VDD VDD sky130_fd_pr__pfet_01v8 w=143 l=3.5 ad=41.5 as=41.5 pd=286.6 ps=286.6 ; IBF copy for the input stage, as IB1
-XPS IBS PI VDD VDD sky130_fd_pr__pfet_01v8 w=71.5 l=3.5 m=5 mult=5 ad=20.7 as=20.7 pd=143.6 ps=143.6 ; IBS = 2.5 I0, the input stage's fold source
+XP0 PI PI VDD VDD sky130_fd_pr__pfet_01v8 w=17.875 l=3.5 m=8 mult=8 ad=5.18 as=5.18 pd=36.33 ps=36.33 ; I0 reference diode, 8 fingers of the one pfet finger; 500 um^2; Vsg 1.09 V at ss -40 C TUNE=7 leaves 0.53 V for switch and unit
+XP1 IB1 PI VDD VDD sky130_fd_pr__pfet_01v8 w=17.875 l=3.5 m=8 mult=8 ad=5.18 as=5.18 pd=36.33 ps=36.33 ; IB1 copy, 500 um^2: sigma(I)/I about 0.5-0.6 % (30-sample spread); separate instance
+XPF IBF PI VDD VDD sky130_fd_pr__pfet_01v8 w=17.875 l=3.5 m=8 mult=8 ad=5.18 as=5.18 pd=36.33 ps=36.33 ; IBF copy for the input stage, as IB1
+XPS IBS PI VDD VDD sky130_fd_pr__pfet_01v8 w=17.875 l=3.5 m=20 mult=20 ad=5.18 as=5.18 pd=36.33 ps=36.33 ; IBS = 2.5 I0, the input stage's fold source: 20 fingers, so the ratio is a count
 
 .ends unaband_bias

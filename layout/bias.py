@@ -1,0 +1,622 @@
+"""Drawn bias of UNABAND: writes build/layout/unaband_bias.gds and layout/unaband_bias.png."""
+
+import os
+import struct
+import zlib
+from collections import defaultdict
+
+import klayout.db as db
+import klayout.lay as lay
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+GDS = os.path.join(HERE, "..", "build", "layout", "unaband_bias.gds")
+PNG = os.path.join(HERE, "unaband_bias.png")
+LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44),
+    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "rpm": (86, 20), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+}
+CUTS = {"licon": (170, 170), "mcon": (170, 190), "via1": (150, 170), "via2": (200, 200)}
+SPACE = {"li": 170, "met1": 140, "met2": 140, "met3": 300}
+
+# unit counts, as the schematic's m=
+MIRROR = {"XM1": 7, "XM2": 56}
+TUNE = {"XB0": 7, "XT0": 3, "XT1": 6, "XT2": 12}
+SWITCHES = {"XW0": 3, "XW1": 6, "XW2": 12, "XWB": 7}
+CASCODES = 56
+COPIES = {"XP0": 8, "XP1": 8, "XPF": 8, "XPS": 20}
+LOOP = {"XM3": 8, "XM4": 8}
+
+# terminals: source, gate, drain
+UNIT_NETS = {"XM1": ("VSS", "NB", "NB"), "XM2": ("RS", "NB", "NK"), "XB0": ("VSS", "NB", "DB"),
+             "XT0": ("VSS", "NB", "DT0"), "XT1": ("VSS", "NB", "DT1"), "XT2": ("VSS", "NB", "DT2"),
+             "dummy": ("VSS", "VSS", "VSS")}
+SWITCH_NETS = {"XW0": ("DT0", "G0"), "XW1": ("DT1", "G1"), "XW2": ("DT2", "G2"), "XWB": ("DB", "VC")}
+DRAINS = {"XP0": "PI", "XP1": "IB1", "XPF": "IBF", "XPS": "IBS", "XM3": "PB", "XM4": "NB"}
+
+# All coordinates in nm, on the 5 nm grid.
+SD, OPEN = 330, 300            # contacted and bare source/drain lengths
+ENDCAP, HEAD = 130, 350        # poly past the diffusion; gate contact row from the diffusion edge
+UNIT_W, UNIT_L = 9000, 8000    # the mirror unit
+COLUMN, ROW = 9060, 10910      # unit pitch across and up
+SLOT = 900                     # bus pitch over a row of devices
+
+shapes = defaultdict(db.Region)
+wires = defaultdict(db.Region)
+labels = []
+
+
+def grid(value):
+    return int(value) // 5 * 5
+
+
+def box(name, x0, y0, x1, y1, net=None):
+    shape = db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+    shapes[name].insert(shape)
+    if name in SPACE:
+        wires[name, net].insert(shape)
+
+
+def cuts(name, x0, y0, x1, y1):
+    """Cuts spread evenly over a box."""
+    size, space = CUTS[name]
+    nx, ny = max(1, (x1 - x0 + space) // (size + space)), max(1, (y1 - y0 + space) // (size + space))
+    ox = x0 + grid((x1 - x0 - nx * size - (nx - 1) * space) / 2)
+    oy = y0 + grid((y1 - y0 - ny * size - (ny - 1) * space) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            x, y = ox + i * (size + space), oy + j * (size + space)
+            box(name, x, y, x + size, y + size)
+
+
+def cut(name, x, y):
+    half = CUTS[name][0] // 2
+    box(name, x - half, y - half, x + half, y + half)
+
+
+def via1(x, y, net):
+    cut("via1", x, y)
+    box("met1", x - 130, y - 160, x + 130, y + 160, net)
+    box("met2", x - 160, y - 130, x + 160, y + 130, net)
+
+
+def via2(x, y, net):
+    cut("via2", x, y)
+    box("met2", x - 200, y - 200, x + 200, y + 200, net)
+    box("met3", x - 200, y - 200, x + 200, y + 200, net)
+
+
+def riser(net, x, y0, y1):
+    box("met1", x - 200, y0, x + 200, y1, net)
+
+
+def bus(net, y, x0, x1):
+    box("met2", x0, y - 200, x1, y + 200, net)
+
+
+# devices
+
+class Mos:
+    """Gates on one diffusion. parts alternate source/drain nets (None: bare) and gates
+    (length, net, side of the gate contact). Source/drain contacts are met1 stripes."""
+
+    def __init__(self, x, y, w, parts, implant, top_head=None):
+        self.y0, self.y1 = y, y + w
+        self.top_head, self.bottom_head = top_head or self.y1 + HEAD, self.y0 - HEAD
+        self.sd, self.gates = [], []
+        for part in parts:
+            if isinstance(part, tuple):
+                self.gates.append((x, x + part[0], *part[1:]))
+                x += part[0]
+            else:
+                self.sd.append((x, x + (SD if part else OPEN), part))
+                x += SD if part else OPEN
+        self.x0, self.x1 = self.sd[0][0], x
+        box("diff", self.x0, self.y0, self.x1, self.y1)
+        box(implant, self.x0 - 125, self.y0 - 125, self.x1 + 125, self.y1 + 125)
+        for x0, x1, net in self.sd:
+            if net:
+                cuts("licon", x0 + 80, self.y0 + 100, x1 - 80, self.y1 - 100)
+                box("li", x0 + 80, self.y0 + 20, x1 - 80, self.y1 - 20, net)
+                cuts("mcon", x0 + 80, self.y0 + 110, x1 - 80, self.y1 - 110)
+                box("met1", x0 + 20, self.y0 + 80, x1 - 20, self.y1 - 80, net)
+        for x0, x1, net, side in self.gates:
+            head = self.head(side)
+            box("poly", x0, min(head - 165, self.y0 - ENDCAP), x1, max(head + 165, self.y1 + ENDCAP))
+            cuts("licon", x0 + 80, head - 85, x1 - 80, head + 85)
+            box("npc", x0 - 20, head - 185, x1 + 20, head + 185)
+
+    def head(self, side):
+        return self.top_head if side == "top" else self.bottom_head
+
+    def pins(self, net):
+        return [(x0 + x1) // 2 for x0, x1, name in self.sd if name == net]
+
+    def gate_x(self, index):
+        return grid(sum(self.gates[index][:2]) / 2)
+
+    def bars(self):
+        return head_bars(self.gates, self.head)
+
+    def gate_drop(self, index, y, width=300):
+        """met1 from the gate's contact bar over its middle to y, with a via1 there."""
+        x, net, side = self.gate_x(index), self.gates[index][2], self.gates[index][3]
+        box("met1", x - width // 2, self.head(side), x + width // 2, y, net)
+        via1(x, y, net)
+
+
+def head_bars(gates, head):
+    """li and met1 over the gate contacts, one bar for each run of gates on one net."""
+    runs = []
+    for gate in gates:
+        if runs and runs[-1][-1][2:] == gate[2:]:
+            runs[-1].append(gate)
+        else:
+            runs.append([gate])
+    for run in runs:
+        x0, x1, net, side = run[0][0], run[-1][1], run[0][2], run[0][3]
+        y = head(side)
+        box("li", x0, y - 165, x1, y + 165, net)
+        cuts("mcon", x0 + 100, y - 85, x1 - 100, y + 85)
+        box("met1", x0, y - 145, x1, y + 145, net)
+    return runs
+
+
+def tap(x0, y0, x1, y1, net):
+    box("tap", x0, y0, x1, y1)
+    cuts("licon", x0 + 120, y0 + 120, x1 - 120, y1 - 120)
+    box("li", x0 + 40, y0 + 120, x1 - 40, y1 - 120, net)
+    box("psdm" if net == "VSS" else "nsdm", x0 - 125, y0 - 125, x1 + 125, y1 + 125)
+
+
+def tie(x, y, net):
+    """A riser's mcon onto a tap strip's li."""
+    cut("mcon", x, y)
+    box("li", x - 200, y - 170, x + 200, y + 170, net)
+
+
+# wiring: a channel holds met2 tracks between two rows of devices; each contacted source/drain
+# and each gate drop of the rows reaches its net's track in met1. A drop from below must meet its
+# track under the track of any other net that drops from above at the same place.
+
+class Channel:
+    def __init__(self, y, slots):
+        self.y, self.slots, self.top = y, slots, y + 400 + slots * 800
+        self.points = []
+        self.slot = {}
+
+    def track(self, net):
+        return self.y + 600 + self.slot[net] * 800
+
+    def drop(self, net, x, y_end, width=290, via="via1"):
+        self.points.append((net, x, y_end, width, via))
+
+    def connect(self, device, side):
+        y_end = device.y1 - 80 if side == "below" else device.y0 + 80
+        for x0, x1, net in device.sd:
+            if net:
+                self.drop(net, (x0 + x1) // 2, y_end)
+        return device
+
+    def finish(self):
+        span = {}
+        for net, x, *_ in self.points:
+            low, high = span.get(net, (x, x))
+            span[net] = (min(low, x), max(high, x))
+        below = [p for p in self.points if p[2] is not None and p[2] < self.y]
+        above = [p for p in self.points if p[2] is not None and p[2] > self.top]
+        higher = defaultdict(set)
+        for a in below:
+            for b in above:
+                if a[0] != b[0] and abs(a[1] - b[1]) < (a[3] + b[3]) // 2 + 140:
+                    higher[a[0]].add(b[0])
+        pending = set(span)
+        while pending:
+            ready = [n for n in pending if not any(n in higher[m] for m in pending)]
+            if not ready:
+                raise SystemExit(f"channel at {self.y}: crossing drops among {sorted(pending)}")
+            for net in sorted(ready, key=lambda n: span[n]):
+                slot = max([self.slot[m] + 1 for m in self.slot if net in higher[m]], default=0)
+                while any(self.slot[m] == slot and span[m][0] - 800 < span[net][1] and span[net][0] - 800 < span[m][1]
+                          for m in self.slot):
+                    slot += 1
+                self.slot[net] = slot
+            pending -= set(ready)
+        if max(self.slot.values()) >= self.slots:
+            raise SystemExit(f"channel at {self.y} needs {max(self.slot.values()) + 1} tracks")
+        for net, (x0, x1) in span.items():
+            bus(net, self.track(net), x0 - 300, x1 + 300)
+        for net, x, y_end, width, via in self.points:
+            y = self.track(net)
+            if y_end is not None:
+                box("met1", x - width // 2, min(y_end, y - 200), x + width // 2, max(y_end, y + 200), net)
+            (via1 if via == "via1" else via2)(x, y, net)
+
+
+def common_centroid(rows, cols, counts):
+    """Positions of each group's units: pairs point-symmetric about the centre, each group's pairs
+    spread evenly over the free pairs, the smaller groups first. The odd units take the centre,
+    then share the pairs nearest to it."""
+    cells = [(r, c) for r in range(rows) for c in range(cols)]
+
+    def mirror(p):
+        return rows - 1 - p[0], cols - 1 - p[1]
+
+    def distance(p):
+        return (2 * p[0] - rows + 1) ** 2 + (2 * p[1] - cols + 1) ** 2
+
+    names = sorted(counts, key=lambda n: (counts[n], n))
+    singles = [name for name in names if counts[name] % 2]
+    place = {}
+    if rows % 2 and cols % 2:
+        place[rows // 2, cols // 2] = singles.pop(0) if singles else "dummy"
+    free = [p for p in cells if p < mirror(p)]
+    shared = sorted(free, key=distance)[:(len(singles) + 1) // 2]
+    free = [p for p in free if p not in shared]
+    for p in shared:
+        place[p] = singles.pop(0)
+        place[mirror(p)] = singles.pop(0) if singles else "dummy"
+    for name in names:
+        pairs = counts[name] // 2
+        for p in [free[int((k + 0.5) * len(free) / pairs)] for k in range(pairs)]:
+            free.remove(p)
+            place[p] = place[mirror(p)] = name
+    for p in free:
+        place[p] = place[mirror(p)] = "dummy"
+    return place
+
+
+# floor plan: the resistor up the left edge, the two unit arrays in one set of rows beside it,
+# the start-up and switch drivers along the bottom (TUNE pins), the cascodes and pfets on top
+X_RES = 1000
+X_LEFT = {"RS": 12700, "VSS": 13500, "NK": 14300, "NB": 15100}
+X_ARRAY = 15900
+X_BOTTOM = 16300
+X_PFET = 2600
+X_EDGE = {"VSS": 800, "NB": 1600}
+
+# bottom: n-row (gate contacts below), channel, p-row in its well (gate contacts above)
+Y_BOTTOM_TAP = 400
+ybn = 1600
+cb = Channel(ybn + 420 + 400, 12)
+
+x = X_BOTTOM
+bottom_n = []
+for k in range(3):
+    bottom_n.append(Mos(x, ybn, 420, [f"G{k}B", (500, f"TUNE{k}", "bottom"), "VSS", (500, f"G{k}B", "bottom"), f"G{k}"], "nsdm"))
+    x = bottom_n[-1].x1 + 1200
+x_tune = [grid((d.x0 + d.x1) / 2) for d in bottom_n]
+kickers = []
+for gate, drain in (("ST", "PB"), ("ST", "PI")):
+    kickers.append(Mos(x + 600, ybn, 420, ["VSS", (4000, gate, "bottom"), drain], "nsdm"))
+    x = kickers[-1].x1
+replica_switch = Mos(x + 400, ybn, 420, ["VR", (2000, "VC", "bottom"), "VC"], "nsdm")
+x = replica_switch.x1 + 800
+
+parts = [SWITCH_NETS["XW0"][0]]
+fingers = [name for name in SWITCHES for _ in range(SWITCHES[name])]
+for i, name in enumerate(fingers):
+    parts += [(2000, SWITCH_NETS[name][1], "bottom"), "PI" if i % 2 == 0 else SWITCH_NETS[name][0]]
+    if i % 2 and i + 1 < len(fingers) and SWITCH_NETS[fingers[i + 1]][0] != SWITCH_NETS[name][0]:
+        raise SystemExit(f"switch finger {i + 1} shares its source with another group")
+switches = Mos(x, ybn, 420, parts, "nsdm")
+x = switches.x1 + 800
+detector = Mos(x, ybn, UNIT_W, ["ST", (UNIT_L, "NB", "bottom"), "VSS", (UNIT_L, "NB", "bottom"), "ST"], "nsdm")
+replica_unit = Mos(detector.x1 + 400, ybn, UNIT_W, ["VSS", (UNIT_L, "VR", "bottom"), "VR"], "nsdm")
+bottom_n += [*kickers, replica_switch, switches, detector, replica_unit]
+
+for device in bottom_n:
+    cb.connect(device, "below")
+    for run in device.bars():
+        index = device.gates.index(run[len(run) // 2])
+        width = 260 if run[0][1] - run[0][0] < 1000 else 300
+        box("met1", device.gate_x(index) - width // 2, device.bottom_head, device.gate_x(index) + width // 2, device.y1, run[0][2])
+        cb.drop(run[0][2], device.gate_x(index), device.y1, width)
+x_bottom_end = replica_unit.x1
+
+# p-row: the input inverters over their n-devices, then the start-up detector's pull-up
+ybp = cb.top + 400
+top_head = ybp + 840 + HEAD
+bottom_p = []
+for k, xn in enumerate(bottom_n[:3]):
+    bottom_p.append(Mos(xn.x0, ybp, 840, [f"G{k}B", (500, f"TUNE{k}", "top"), "VDD"], "psdm", top_head))
+    bottom_p.append(Mos(bottom_p[-1].x1 + 300, ybp, 840, ["VC", (500, f"G{k}B", "top"), f"G{k}"], "psdm", top_head))
+pullup = Mos(switches.x0 + 6000, ybp, 420, ["VDD", (15000, "VC", "top"), None, (15000, "VC", "top"), None,
+                                            (15000, "VC", "top"), "ST"], "psdm", top_head)
+bottom_p.append(pullup)
+for device in bottom_p:
+    cb.connect(device, "above")
+    for run in device.bars():
+        index = device.gates.index(run[len(run) // 2])
+        width = 260 if run[0][1] - run[0][0] < 1000 else 300
+        box("met1", device.gate_x(index) - width // 2, device.y0, device.gate_x(index) + width // 2, device.top_head, run[0][2])
+        cb.drop(run[0][2], device.gate_x(index), device.y0, width)
+
+y_ntap = top_head + 165 + 700
+x_well0, x_well1 = bottom_p[0].x0 - 1000, None  # right end set by the VDD riser
+
+# arrays: the mirror (M1, M2) and the TUNE units in one set of rows, sharing the dummy column between them
+y_array = y_ntap + 410 + 180 + 800
+mirror_map = common_centroid(7, 9, MIRROR)
+tune_map = common_centroid(7, 4, TUNE)
+names = {}
+for r in range(9):
+    for c in range(16):
+        names[r, c] = "dummy"
+for (r, c), name in mirror_map.items():
+    names[r + 1, c + 1] = name
+for (r, c), name in tune_map.items():
+    names[r + 1, c + 11] = name
+array_end = X_ARRAY + 15 * COLUMN + UNIT_L + 2 * SD
+
+# right-hand risers: the TUNE units' drains down to the switches, and the nets that pass from
+# the bottom to the pfets
+pfet_end = X_PFET + (sum(COPIES.values()) // 2 + sum(LOOP.values()) + 4) * (3500 + SD) + 2 * SD + 1000
+x0_right = max(array_end + 800, pfet_end + 400 + 200 - 4 * 800)
+X_RIGHT = {net: x0_right + k * 800 for k, net in enumerate(["DB", "DT0", "DT1", "DT2", "PI", "VC", "PB", "VDD"])}
+SLOTS_ARRAY = {"VSS": 0, "NB": 1, "RS": 2, "NK": 3, "DB": 2, "DT0": 3, "DT1": 4, "DT2": 5}
+
+rows_y = []
+for r in range(9):
+    y_tap = y_array + r * ROW
+    y0 = y_tap + 910
+    rows_y.append((y_tap, y0))
+    tap(X_LEFT["VSS"] - 400, y_tap, array_end + 500, y_tap + 410, "VSS")
+    tie(X_LEFT["VSS"], y_tap + 205, "VSS")
+    units = []
+    for c in range(16):
+        source, gate, drain = UNIT_NETS[names[r, c]]
+        units.append(Mos(X_ARRAY + c * COLUMN, y0, UNIT_W, [source, (UNIT_L, gate, "top"), drain], "nsdm"))
+    points = defaultdict(list)
+    for unit in units:
+        for x0, x1, net in unit.sd:
+            points[net].append((x0 + x1) // 2)
+            via1((x0 + x1) // 2, y0 + 1000 + SLOTS_ARRAY[net] * SLOT, net)
+    for run in head_bars([u.gates[0] for u in units], units[0].head):
+        unit = next(u for u in units if u.gates[0] == run[len(run) // 2])
+        unit.gate_drop(0, y0 + 1000 + SLOTS_ARRAY[run[0][2]] * SLOT)
+        points[run[0][2]].append(unit.gate_x(0))
+    for net, xs in points.items():
+        y = y0 + 1000 + SLOTS_ARRAY[net] * SLOT
+        for ends in (X_LEFT, X_RIGHT):
+            if net in ends:
+                xs.append(ends[net])
+                via1(ends[net], y, net)
+        bus(net, y, min(xs) - 300, max(xs) + 300)
+y_array_top = rows_y[-1][1] + UNIT_W + HEAD + 165
+
+# resistor: seven segments of res_high_po, the outer two dummies, in series RS, R1, ..., VSS
+SEGMENT_W, SEGMENT_L, HEAD_L = 690, 111500, 2100
+pitch_r = SEGMENT_W + 1000
+y_res = Y_BOTTOM_TAP + 410 + 1000 + 200
+y_body0, y_body1 = y_res + HEAD_L, y_res + HEAD_L + SEGMENT_L
+y_res_top = y_body1 + HEAD_L
+ends = {1: ("R1", "RS"), 2: ("R1", "R2"), 3: ("R3", "R2"), 4: ("R3", "R4"), 5: ("VSS", "R4"), 0: ("VSS", "VSS"), 6: ("VSS", "VSS")}
+for i in range(7):
+    x = X_RES + i * pitch_r
+    box("poly", x, y_res, x + SEGMENT_W, y_res_top)
+    box("polyres", x, y_body0, x + SEGMENT_W, y_body1)
+    for (ya, yb), net in zip(((y_res, y_body0), (y_body1, y_res_top)), ends[i]):
+        box("licon", x + 250, ya + 80 if ya == y_res else ya + 20, x + 440, yb - 20 if ya == y_res else yb - 80)
+        box("li", x, ya if ya == y_res else ya - 60, x + SEGMENT_W, yb + 60 if ya == y_res else yb, net)
+x_res_end = X_RES + 6 * pitch_r + SEGMENT_W
+box("rpm", X_RES - 290, y_res - 200, x_res_end + 290, y_res_top + 200)
+box("psdm", X_RES - 110, y_res - 110, x_res_end + 110, y_res_top + 110)
+box("npc", X_RES - 95, y_res - 95, x_res_end + 95, y_res_top + 95)
+for i, (ya, yb) in ((1, (y_res, y_res + 1000)), (2, (y_res_top - 1000, y_res_top)), (3, (y_res, y_res + 1000)),
+                    (4, (y_res_top - 1000, y_res_top))):
+    x = X_RES + i * pitch_r
+    box("li", x, ya, x + pitch_r + SEGMENT_W, yb, ends[i][0 if ya == y_res else 1])
+
+# the dummies and the grounded end to the tap strips below and above
+y_res_tap = y_res_top + 200 + 1000
+tap(X_RES - 400, y_res_tap, X_LEFT["VSS"] + 400, y_res_tap + 410, "VSS")
+tie(X_LEFT["VSS"], y_res_tap + 205, "VSS")
+for i in (0, 5, 6):
+    x = X_RES + i * pitch_r
+    box("li", x, Y_BOTTOM_TAP + 120, x + SEGMENT_W, y_res + 500, "VSS")
+for i in (0, 6):
+    x = X_RES + i * pitch_r
+    box("li", x, y_res_top - 500, x + SEGMENT_W, y_res_tap + 290, "VSS")
+
+# RS from the first segment's top to its riser
+x = X_RES + pitch_r
+y_rs = y_res_top - 1200
+cuts("mcon", x + 200, y_res_top - 1800, x + 490, y_res_top - 200)
+box("met1", x + 150, y_res_top - 1850, x + 540, y_res_top - 150, "RS")
+box("met1", x + 150, y_rs - 250, X_LEFT["RS"] + 200, y_rs + 250, "RS")
+
+# bottom tap strip, under the resistor and the bottom n-row
+tap(X_RES - 400, Y_BOTTOM_TAP, x_bottom_end + 600, Y_BOTTOM_TAP + 410, "VSS")
+tie(X_LEFT["VSS"], Y_BOTTOM_TAP + 205, "VSS")
+
+# top channel: the cascodes of M2 over it, the pfets above them
+ct = Channel(max(y_array_top, y_res_tap + 410) + 600, 5)
+y_cascode = ct.top + 400
+parts = ["NK"]
+for k in range(CASCODES):
+    parts += [(2000, "VC", "top"), "PB" if k % 2 == 0 else "NK"]
+cascodes = ct.connect(Mos(X_BOTTOM + 200, y_cascode, 420, parts, "nsdm"), "above")
+cascodes.bars()
+for index in range(CASCODES // 8, CASCODES, CASCODES // 4):
+    x = cascodes.gate_x(index)
+    box("met1", x - 150, y_cascode, x + 150, cascodes.top_head, "VC")
+    ct.drop("VC", x, y_cascode, 300)
+y_cascode_tap = cascodes.top_head + 165 + 700
+tap(X_EDGE["VSS"] - 400, y_cascode_tap, cascodes.x1 + 600, y_cascode_tap + 410, "VSS")
+tie(X_EDGE["VSS"], y_cascode_tap + 205, "VSS")
+
+# pfets, each a count of one 17.875/3.5 um finger: the copies of PI in two rows (common centroid
+# over both), the loop mirror of PB beside the lower one, one n-well with a tap strip below,
+# between and above the rows (no p-diffusion is 15 um or more from a tap)
+FINGER = 17875
+y_well = y_cascode_tap + 410 + 800
+y_pfet_tap = y_well + 400
+y_low = y_pfet_tap + 410 + 1200
+y_middle_tap = y_low + FINGER + 600
+y_high = y_middle_tap + 410 + 600
+
+
+def pfet_row(x, y, names, gate, side, end=None):
+    """Pairs of fingers around their drain, with a dummy finger at each end, or a last finger of
+    its own (end) in place of the right-hand dummy."""
+    parts = ["VDD", (3500, "VDD", side), "VDD"]
+    for name in names:
+        parts += [(3500, gate, side), DRAINS[name], (3500, gate, side), "VDD"]
+    parts += [(3500, gate, side), end] if end else [(3500, "VDD", side), "VDD"]
+    return Mos(x, y, FINGER, parts, "psdm")
+
+
+pairs = common_centroid(2, sum(COPIES.values()) // 4, {name: n // 2 for name, n in COPIES.items()})
+columns = sum(COPIES.values()) // 4
+lower = pfet_row(X_PFET, y_low, [pairs[0, c] for c in range(columns)], "PI", "bottom")
+upper = pfet_row(X_PFET, y_high, [pairs[1, c] for c in range(columns)], "PI", "top")
+pairs = common_centroid(1, sum(LOOP.values()) // 2, {name: n // 2 for name, n in LOOP.items()})
+loop = pfet_row(lower.x1 + 1000, y_low, [pairs[0, c] for c in range(sum(LOOP.values()) // 2)], "PB", "bottom", "VC")
+
+# buses over the rows: the lower level's to the risers, the outputs' to their pads
+x_pads = {net: X_PFET + 12000 + k * 15000 for k, net in enumerate(["IB1", "IBF", "IBS", "VDD"])}
+levels = {"low": (y_low, [lower, loop], ["VDD", "PI", "PB", "VC", "NB", "IB1", "IBF", "IBS"]),
+          "high": (y_high, [upper], ["VDD", "PI", "IB1", "IBF", "IBS"])}
+y_bus = {}
+for level, (y_row, rows, nets) in levels.items():
+    points = defaultdict(list)
+    for row in rows:
+        for run in row.bars():
+            index = row.gates.index(run[len(run) // 2])
+            row.gate_drop(index, y_row + 1000 + nets.index(run[0][2]) * SLOT)
+            points[run[0][2]].append(row.gate_x(index))
+        for x0, x1, net in row.sd:
+            via1((x0 + x1) // 2, y_row + 1000 + nets.index(net) * SLOT, net)
+            points[net].append((x0 + x1) // 2)
+    for net in nets:
+        y_bus[level, net] = y = y_row + 1000 + nets.index(net) * SLOT
+        xs = points[net] + ([x_pads[net]] if net in x_pads else [])
+        for ends in (X_EDGE, X_RIGHT):
+            if net in ends:
+                xs.append(ends[net])
+                via1(ends[net], y, net)
+        bus(net, y, min(xs) - 300, max(xs) + 300)
+
+# n-well taps: VDD stripes reach the middle strip from both rows, the riser reaches all three
+for x in lower.pins("VDD") + loop.pins("VDD"):
+    box("met1", x - 145, y_low + FINGER - 80, x + 145, y_middle_tap + 350, "VDD")
+    tie(x, y_middle_tap + 205, "VDD")
+for x in upper.pins("VDD"):
+    box("met1", x - 145, y_middle_tap + 60, x + 145, y_high + 80, "VDD")
+y_top_tap = upper.top_head + 165 + 700
+for y in (y_pfet_tap, y_middle_tap, y_top_tap):
+    tap(X_PFET - 400, y, X_RIGHT["VDD"] + 400, y + 410, "VDD")
+    tie(X_RIGHT["VDD"], y + 205, "VDD")
+y_top = y_top_tap + 410 + 600
+box("nwell", X_PFET - 1000, y_well, X_RIGHT["VDD"] + 1000, y_top)
+
+# n-well of the bottom p-row, its tap strip to the VDD riser
+tap(x_well0 + 600, y_ntap, X_RIGHT["VDD"] + 400, y_ntap + 410, "VDD")
+tie(X_RIGHT["VDD"], y_ntap + 205, "VDD")
+box("nwell", x_well0, ybp - 800, X_RIGHT["VDD"] + 1000, y_ntap + 410 + 300)
+
+# risers
+y_pad = y_top - 1200
+for net, x in X_LEFT.items():
+    ys = [y0 + 1000 + SLOTS_ARRAY[net] * SLOT for _, y0 in rows_y[1:-1]]
+    if net == "RS":
+        riser(net, x, min(ys) - 200, y_rs + 250)
+        continue
+    low = {"VSS": Y_BOTTOM_TAP, "NB": cb.y}.get(net, min(ys) - 200)
+    riser(net, x, low, ct.top)
+    ct.drop(net, x, None)
+    if net in ("VSS", "NB"):
+        cb.drop(net, x, None)
+for net, x in X_EDGE.items():
+    riser(net, x, ct.y, y_pad + 200 if net == "VSS" else y_bus["low", net] + 200)
+    ct.drop(net, x, None)
+for net, x in X_RIGHT.items():
+    if net in SLOTS_ARRAY:
+        top = rows_y[-2][1] + 1000 + SLOTS_ARRAY[net] * SLOT + 200
+    else:
+        top = {"VDD": y_top_tap + 410, "PI": y_bus["high", "PI"] + 200}.get(net, y_bus["low", net] + 200)
+    riser(net, x, cb.y, top)
+    cb.drop(net, x, None)
+    if net in ("VC", "PB"):
+        ct.drop(net, x, None)
+
+# pads: met3 on the cell's edges, each strapped to its net
+pads = {}
+for net, x in zip(["TUNE0", "TUNE1", "TUNE2"], x_tune):
+    pads[net] = (x, 1200)
+    cb.drop(net, x, None, via="via2")
+pads["VSS"] = (1200, y_pad)
+for net, x in x_pads.items():
+    pads[net] = (x, y_pad)
+for net, (x, y) in pads.items():
+    box("met3", x - 1200, y - 1200, x + 1200, y + 1200, net)
+    labels.append(((70, 5), net, x, y))
+for net, x in x_pads.items():
+    box("met3", x - 200, y_bus["low", net], x + 200, y_pad, net)
+    via2(x, y_bus["low", net], net)
+    via2(x, y_bus["high", net], net)
+via1(X_EDGE["VSS"], y_pad, "VSS")
+via2(X_EDGE["VSS"], y_pad, "VSS")
+
+cb.finish()
+ct.finish()
+for net in ("TUNE0", "TUNE1", "TUNE2"):
+    x, y = pads[net]
+    box("met3", x - 200, y, x + 200, cb.track(net), net)
+
+# checks: every wire has its net, and no two nets come closer than the layer's spacing
+problems = []
+for layer, space in SPACE.items():
+    nets = {net: region.merged() for (name, net), region in wires.items() if name == layer}
+    if None in nets:
+        problems.append(f"{layer} without a net")
+    for net, region in nets.items():
+        others = db.Region()
+        for other, other_region in nets.items():
+            if other != net:
+                others += other_region
+        near = region.sized(space - 5) & others
+        if not near.is_empty():
+            problems.append(f"{layer}: {net} near {sorted({o for o, r in nets.items() if o != net and not (r & near).is_empty()})} at {near.bbox()}")
+if problems:
+    raise SystemExit("\n".join(problems[:20]))
+
+# output
+layout = db.Layout()
+layout.dbu = 0.001
+cell = layout.create_cell("unaband_bias")
+for name, region in shapes.items():
+    if name in ("npc", "nsdm", "psdm"):
+        region = region.sized(200).sized(-200)
+    cell.shapes(layout.layer(*LAYERS[name])).insert(region.merged())
+for spec, text, x, y in labels:
+    cell.shapes(layout.layer(*spec)).insert(db.Text(text, x, y))
+off_grid = [name for name, region in shapes.items() for polygon in region.each() for point in polygon.each_point_hull()
+            if point.x % 5 or point.y % 5]
+if off_grid:
+    raise SystemExit(f"off the 5 nm grid: {sorted(set(off_grid))}")
+os.makedirs(os.path.dirname(GDS), exist_ok=True)
+layout.write(GDS)
+
+# picture, marked as made here
+view = lay.LayoutView()
+view.load_layout(GDS, True)
+view.load_layer_props(LYP)
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.max_hier()
+view.zoom_fit()
+view.save_image(PNG, 700, 700)
+with open(PNG, "rb") as file:
+    png = file.read()
+text = b"Comment\0Made by layout/bias.py from build/layout/unaband_bias.gds"
+chunk = struct.pack(">I", len(text)) + b"tEXt" + text + struct.pack(">I", zlib.crc32(b"tEXt" + text))
+with open(PNG, "wb") as file:
+    file.write(png[:-12] + chunk + png[-12:])
+bbox = cell.dbbox()
+print(f"unaband_bias: {bbox.width():.2f} um x {bbox.height():.2f} um, {bbox.area():.0f} um2")
+for net, (x, y) in pads.items():
+    print(f"  {net}: met3 pad centred at ({x / 1000:.2f}, {y / 1000:.2f}) um")
