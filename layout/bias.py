@@ -194,10 +194,16 @@ class Channel:
         self.points.append((net, x, y_end, width, via))
 
     def connect(self, device, side):
-        y_end = device.y1 - 80 if side == "below" else device.y0 + 80
+        """The device's stripes, and one gate of each contact bar, dropped to their tracks."""
+        edge = device.y1 if side == "below" else device.y0
         for x0, x1, net in device.sd:
             if net:
-                self.drop(net, (x0 + x1) // 2, y_end)
+                self.drop(net, (x0 + x1) // 2, edge - 80 if side == "below" else edge + 80)
+        for run in device.bars():
+            index = device.gates.index(run[len(run) // 2])
+            x, width = device.gate_x(index), 260 if run[0][1] - run[0][0] < 1000 else 300
+            box("met1", x - width // 2, device.head(run[0][3]), x + width // 2, edge, run[0][2])
+            self.drop(run[0][2], x, edge, width)
         return device
 
     def finish(self):
@@ -295,8 +301,8 @@ for gate, drain in (("ST", "PB"), ("ST", "PI")):
 replica_switch = Mos(x + 400, ybn, 420, ["VR", (2000, "VC", "bottom"), "VC"], "nsdm")
 x = replica_switch.x1 + 800
 
-parts = [SWITCH_NETS["XW0"][0]]
 fingers = [name for name in SWITCHES for _ in range(SWITCHES[name])]
+parts = [SWITCH_NETS[fingers[0]][0]]
 for i, name in enumerate(fingers):
     parts += [(2000, SWITCH_NETS[name][1], "bottom"), "PI" if i % 2 == 0 else SWITCH_NETS[name][0]]
     if i % 2 and i + 1 < len(fingers) and SWITCH_NETS[fingers[i + 1]][0] != SWITCH_NETS[name][0]:
@@ -309,11 +315,6 @@ bottom_n += [*kickers, replica_switch, switches, detector, replica_unit]
 
 for device in bottom_n:
     cb.connect(device, "below")
-    for run in device.bars():
-        index = device.gates.index(run[len(run) // 2])
-        width = 260 if run[0][1] - run[0][0] < 1000 else 300
-        box("met1", device.gate_x(index) - width // 2, device.bottom_head, device.gate_x(index) + width // 2, device.y1, run[0][2])
-        cb.drop(run[0][2], device.gate_x(index), device.y1, width)
 x_bottom_end = replica_unit.x1
 
 # p-row: the input inverters over their n-devices, then the start-up detector's pull-up
@@ -328,14 +329,9 @@ pullup = Mos(switches.x0 + 6000, ybp, 420, ["VDD", (15000, "VC", "top"), None, (
 bottom_p.append(pullup)
 for device in bottom_p:
     cb.connect(device, "above")
-    for run in device.bars():
-        index = device.gates.index(run[len(run) // 2])
-        width = 260 if run[0][1] - run[0][0] < 1000 else 300
-        box("met1", device.gate_x(index) - width // 2, device.y0, device.gate_x(index) + width // 2, device.top_head, run[0][2])
-        cb.drop(run[0][2], device.gate_x(index), device.y0, width)
 
 y_ntap = top_head + 165 + 700
-x_well0, x_well1 = bottom_p[0].x0 - 1000, None  # right end set by the VDD riser
+x_well0 = bottom_p[0].x0 - 1000
 
 # arrays: the mirror (M1, M2) and the TUNE units in one set of rows, sharing the dummy column between them
 y_array = y_ntap + 410 + 180 + 800
@@ -398,17 +394,17 @@ for i in range(7):
     x = X_RES + i * pitch_r
     box("poly", x, y_res, x + SEGMENT_W, y_res_top)
     box("polyres", x, y_body0, x + SEGMENT_W, y_body1)
-    for (ya, yb), net in zip(((y_res, y_body0), (y_body1, y_res_top)), ends[i]):
-        box("licon", x + 250, ya + 80 if ya == y_res else ya + 20, x + 440, yb - 20 if ya == y_res else yb - 80)
-        box("li", x, ya if ya == y_res else ya - 60, x + SEGMENT_W, yb + 60 if ya == y_res else yb, net)
+    box("licon", x + 250, y_res + 80, x + 440, y_body0 - 20)
+    box("licon", x + 250, y_body1 + 20, x + 440, y_res_top - 80)
+    box("li", x, y_res, x + SEGMENT_W, y_body0 + 60, ends[i][0])
+    box("li", x, y_body1 - 60, x + SEGMENT_W, y_res_top, ends[i][1])
 x_res_end = X_RES + 6 * pitch_r + SEGMENT_W
 box("rpm", X_RES - 290, y_res - 200, x_res_end + 290, y_res_top + 200)
 box("psdm", X_RES - 110, y_res - 110, x_res_end + 110, y_res_top + 110)
 box("npc", X_RES - 95, y_res - 95, x_res_end + 95, y_res_top + 95)
-for i, (ya, yb) in ((1, (y_res, y_res + 1000)), (2, (y_res_top - 1000, y_res_top)), (3, (y_res, y_res + 1000)),
-                    (4, (y_res_top - 1000, y_res_top))):
-    x = X_RES + i * pitch_r
-    box("li", x, ya, x + pitch_r + SEGMENT_W, yb, ends[i][0 if ya == y_res else 1])
+for i, end in ((1, 0), (2, 1), (3, 0), (4, 1)):
+    x, y = X_RES + i * pitch_r, y_res if end == 0 else y_res_top - 1000
+    box("li", x, y, x + pitch_r + SEGMENT_W, y + 1000, ends[i][end])
 
 # the dummies and the grounded end to the tap strips below and above
 y_res_tap = y_res_top + 200 + 1000
@@ -439,11 +435,6 @@ parts = ["NK"]
 for k in range(CASCODES):
     parts += [(2000, "VC", "top"), "PB" if k % 2 == 0 else "NK"]
 cascodes = ct.connect(Mos(X_BOTTOM + 200, y_cascode, 420, parts, "nsdm"), "above")
-cascodes.bars()
-for index in range(CASCODES // 8, CASCODES, CASCODES // 4):
-    x = cascodes.gate_x(index)
-    box("met1", x - 150, y_cascode, x + 150, cascodes.top_head, "VC")
-    ct.drop("VC", x, y_cascode, 300)
 y_cascode_tap = cascodes.top_head + 165 + 700
 tap(X_EDGE["VSS"] - 400, y_cascode_tap, cascodes.x1 + 600, y_cascode_tap + 410, "VSS")
 tie(X_EDGE["VSS"], y_cascode_tap + 205, "VSS")
@@ -470,42 +461,46 @@ def pfet_row(x, y, names, gate, side, end=None):
 
 
 pairs = common_centroid(2, sum(COPIES.values()) // 4, {name: n // 2 for name, n in COPIES.items()})
-columns = sum(COPIES.values()) // 4
-lower = pfet_row(X_PFET, y_low, [pairs[0, c] for c in range(columns)], "PI", "bottom")
-upper = pfet_row(X_PFET, y_high, [pairs[1, c] for c in range(columns)], "PI", "top")
+columns = [pairs[0, c] for c in range(sum(COPIES.values()) // 4)]
+if columns != columns[::-1]:
+    raise SystemExit("the copies' rows differ: their stripes can't be joined")
+lower = pfet_row(X_PFET, y_low, columns, "PI", "bottom")
+upper = pfet_row(X_PFET, y_high, columns, "PI", "top")
 pairs = common_centroid(1, sum(LOOP.values()) // 2, {name: n // 2 for name, n in LOOP.items()})
 loop = pfet_row(lower.x1 + 1000, y_low, [pairs[0, c] for c in range(sum(LOOP.values()) // 2)], "PB", "bottom", "VC")
 
-# buses over the rows: the lower level's to the risers, the outputs' to their pads
+# the two rows of copies joined stripe to stripe across the middle tap strip; buses over the lower
+# level to the risers, over the top of the upper row to the pads
 x_pads = {net: X_PFET + 12000 + k * 15000 for k, net in enumerate(["IB1", "IBF", "IBS", "VDD"])}
-levels = {"low": (y_low, [lower, loop], ["VDD", "PI", "PB", "VC", "NB", "IB1", "IBF", "IBS"]),
-          "high": (y_high, [upper], ["VDD", "PI", "IB1", "IBF", "IBS"])}
+for x in lower.pins("VDD") + lower.pins("PI") + lower.pins("IB1") + lower.pins("IBF") + lower.pins("IBS"):
+    box("met1", x - 145, lower.y1 - 80, x + 145, upper.y0 + 80, next(n for a, b, n in lower.sd if a < x < b))
+levels = {"low": (y_low + 1000, SLOT, [lower, loop], ["VDD", "PI", "PB", "VC", "NB"]),
+          "high": (upper.y1 - 1000, -SLOT, [upper], ["IB1", "IBF", "IBS", "VDD", "PI"])}
 y_bus = {}
-for level, (y_row, rows, nets) in levels.items():
+for level, (y_first, step, rows, nets) in levels.items():
     points = defaultdict(list)
     for row in rows:
         for run in row.bars():
             index = row.gates.index(run[len(run) // 2])
-            row.gate_drop(index, y_row + 1000 + nets.index(run[0][2]) * SLOT)
+            row.gate_drop(index, y_first + nets.index(run[0][2]) * step)
             points[run[0][2]].append(row.gate_x(index))
         for x0, x1, net in row.sd:
-            via1((x0 + x1) // 2, y_row + 1000 + nets.index(net) * SLOT, net)
-            points[net].append((x0 + x1) // 2)
+            if net in nets:
+                via1((x0 + x1) // 2, y_first + nets.index(net) * step, net)
+                points[net].append((x0 + x1) // 2)
     for net in nets:
-        y_bus[level, net] = y = y_row + 1000 + nets.index(net) * SLOT
-        xs = points[net] + ([x_pads[net]] if net in x_pads else [])
+        y_bus[level, net] = y = y_first + nets.index(net) * step
+        xs = points[net] + ([x_pads[net]] if level == "high" and net in x_pads else [])
         for ends in (X_EDGE, X_RIGHT):
-            if net in ends:
+            if net in ends and level == "low":
                 xs.append(ends[net])
                 via1(ends[net], y, net)
         bus(net, y, min(xs) - 300, max(xs) + 300)
 
-# n-well taps: VDD stripes reach the middle strip from both rows, the riser reaches all three
+# n-well taps: the VDD stripes tie the middle strip, the riser all three
 for x in lower.pins("VDD") + loop.pins("VDD"):
     box("met1", x - 145, y_low + FINGER - 80, x + 145, y_middle_tap + 350, "VDD")
     tie(x, y_middle_tap + 205, "VDD")
-for x in upper.pins("VDD"):
-    box("met1", x - 145, y_middle_tap + 60, x + 145, y_high + 80, "VDD")
 y_top_tap = upper.top_head + 165 + 700
 for y in (y_pfet_tap, y_middle_tap, y_top_tap):
     tap(X_PFET - 400, y, X_RIGHT["VDD"] + 400, y + 410, "VDD")
@@ -537,7 +532,7 @@ for net, x in X_RIGHT.items():
     if net in SLOTS_ARRAY:
         top = rows_y[-2][1] + 1000 + SLOTS_ARRAY[net] * SLOT + 200
     else:
-        top = {"VDD": y_top_tap + 410, "PI": y_bus["high", "PI"] + 200}.get(net, y_bus["low", net] + 200)
+        top = y_top_tap + 410 if net == "VDD" else y_bus["low", net] + 200
     riser(net, x, cb.y, top)
     cb.drop(net, x, None)
     if net in ("VC", "PB"):
@@ -555,8 +550,7 @@ for net, (x, y) in pads.items():
     box("met3", x - 1200, y - 1200, x + 1200, y + 1200, net)
     labels.append(((70, 5), net, x, y))
 for net, x in x_pads.items():
-    box("met3", x - 200, y_bus["low", net], x + 200, y_pad, net)
-    via2(x, y_bus["low", net], net)
+    box("met3", x - 200, y_bus["high", net], x + 200, y_pad, net)
     via2(x, y_bus["high", net], net)
 via1(X_EDGE["VSS"], y_pad, "VSS")
 via2(X_EDGE["VSS"], y_pad, "VSS")

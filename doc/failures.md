@@ -213,6 +213,42 @@ runs were plain ngspice decks with ideal I0 sources, in a scratch folder that is
   diode current brings PI up in about a microsecond. The bias now settles 24 to 37 us after the
   start of the ramp, and every watched current by 45 us at ss_cold with 47 pF.
 
+### IBS read 0.7 % above 2.5 I0
+- Failed: with no mismatch, `tb_bias` read an output spread of IB1, IBF and IBS/2.5 of 0.67 to
+  0.76 % (`signoff sim signoff/unaband.toml tb_bias --corner tt,ss_cold,ff_hot`).
+- Cause: P0, P1 and PF were single fingers of 143 um and PS five fingers of 71.5 um. The kit's
+  pfet_01v8 model varies with the finger's width inside a bin, so fingers of different widths do
+  not copy exactly.
+- Fix: every pfet of the cell is a count of one 17.875/3.5 um finger (P0, P1 and PF 8, PS 20, M3
+  and M4 8, XVC 1). The spread is now 0.0005 to 0.0011 % with the same bench, and I0 moved by
+  -0.4 %. XVC is now one eighth of M3 rather than one seventh, so the replica runs at Iref/8 and
+  the unit drains sit 14 mV under V(NB) at tt (1.9 mV before), read from a transient operating
+  point of the schematic in a scratch deck.
+
+### Layout: p-diffusion 18 um from an n-tap
+- Failed: Magic's LU.3 (p-diffusion within 15 um of an n-tap) marked the copies' row 45 times in
+  the first drawing (`signoff run signoff/bias.toml --only drc,lvs`).
+- Cause: the copies were fingers of 35.75 um in one row, with tap strips above and below it, so
+  the middle of each finger was 18 um from both.
+- Fix: fingers of 17.875 um, the copies in two rows with a tap strip between them, and the loop
+  mirror beside the lower row. The two rows have the same order of fingers, so their stripes are
+  joined across the middle strip.
+
+### Layout: each row's gates apart from NB
+- Failed: LVS counted 124 nfets in the layout against 22 in the schematic (parallel ones as one),
+  with each array row's gates on a net of their own (same command).
+- Cause: a row's NB bus spanned only that row's NB stripes, and rows without an M1 unit had no
+  NB bus at all, so the via under the row's gate drop landed on nothing.
+- Fix: each row's buses span the gate drops as well as the stripes.
+
+### Layout: channel drops 80 nm short of their stripes
+- Failed: KLayout and Magic found metal-1 spacing and area errors at every small device of the
+  bottom rows and of the cascode row (115 and 539 markers), and LVS found the drivers' drains
+  apart from their nets (same command).
+- Cause: a drop into a wiring channel started at the edge of the diffusion, while the stripe over
+  the contacts ends 80 nm inside it.
+- Fix: drops start at the end of the stripe.
+
 ## Model (model/unaband.va, model/fit.py)
 
 ### The model's f0 was 5 % off at ss_cold
