@@ -182,8 +182,9 @@ def tie(x, y, net):
 # track under the track of any other net that drops from above at the same place.
 
 class Channel:
-    def __init__(self, y, slots):
+    def __init__(self, y, slots, apart=()):
         self.y, self.slots, self.top = y, slots, y + 400 + slots * 800
+        self.apart = {frozenset(pair) for pair in apart}
         self.points = []
         self.slot = {}
 
@@ -193,14 +194,15 @@ class Channel:
     def drop(self, net, x, y_end, width=290, via="via1"):
         self.points.append((net, x, y_end, width, via))
 
-    def connect(self, device, side):
-        """The device's stripes, and one gate of each contact bar, dropped to their tracks."""
+    def connect(self, device, side, last=False):
+        """The device's stripes, and one gate of each contact bar (its middle or last), dropped to
+        their tracks."""
         edge = device.y1 if side == "below" else device.y0
         for x0, x1, net in device.sd:
             if net:
                 self.drop(net, (x0 + x1) // 2, edge - 80 if side == "below" else edge + 80)
         for run in device.bars():
-            index = device.gates.index(run[len(run) // 2])
+            index = device.gates.index(run[-1] if last else run[len(run) // 2])
             x, width = device.gate_x(index), 260 if run[0][1] - run[0][0] < 1000 else 300
             box("met1", x - width // 2, device.head(run[0][3]), x + width // 2, edge, run[0][2])
             self.drop(run[0][2], x, edge, width)
@@ -225,7 +227,8 @@ class Channel:
                 raise SystemExit(f"channel at {self.y}: crossing drops among {sorted(pending)}")
             for net in sorted(ready, key=lambda n: span[n]):
                 slot = max([self.slot[m] + 1 for m in self.slot if net in higher[m]], default=0)
-                while any(self.slot[m] == slot and span[m][0] - 800 < span[net][1] and span[net][0] - 800 < span[m][1]
+                while any(span[m][0] - 800 < span[net][1] and span[net][0] - 800 < span[m][1] and
+                          (self.slot[m] == slot or abs(self.slot[m] - slot) == 1 and {m, net} in self.apart)
                           for m in self.slot):
                     slot += 1
                 self.slot[net] = slot
@@ -286,7 +289,11 @@ X_EDGE = {"VSS": 800, "NB": 1600}
 # bottom: n-row (gate contacts below), channel, p-row in its well (gate contacts above)
 Y_BOTTOM_TAP = 400
 ybn = 1600
-cb = Channel(ybn + 420 + 400, 12)
+# VC has no bias current while the supply ramps, and the start-up detector reads it: its tracks
+# keep away from the nets that the ramp pulls up, or their coupling holds VC high and delays the
+# kick (startup_2n missed at ss_cold with VC beside VDD, PB and PI)
+RAMPED = [("VC", net) for net in ("VDD", "PB", "PI")]
+cb = Channel(ybn + 420 + 400, 13, RAMPED)
 
 x = X_BOTTOM
 bottom_n = []
@@ -350,8 +357,9 @@ array_end = X_ARRAY + 15 * COLUMN + UNIT_L + 2 * SD
 # right-hand risers: the TUNE units' drains down to the switches, and the nets that pass from
 # the bottom to the pfets
 pfet_end = X_PFET + (sum(COPIES.values()) // 2 + sum(LOOP.values()) + 4) * (3500 + SD) + 2 * SD + 1000
-x0_right = max(array_end + 800, pfet_end + 400 + 200 - 4 * 800)
-X_RIGHT = {net: x0_right + k * 800 for k, net in enumerate(["DB", "DT0", "DT1", "DT2", "PI", "VC", "PB", "VDD"])}
+x0_right = max(array_end + 800, pfet_end + 400 + 200 - 3600)
+X_RIGHT = {net: x0_right + k for net, k in (("DB", 0), ("DT0", 800), ("DT1", 1600), ("DT2", 2400), ("VC", 3600),
+                                            ("VSS", 4800), ("PI", 5600), ("PB", 6400), ("VDD", 7200))}
 SLOTS_ARRAY = {"VSS": 0, "NB": 1, "RS": 2, "NK": 3, "DB": 2, "DT0": 3, "DT1": 4, "DT2": 5}
 
 rows_y = []
@@ -429,12 +437,12 @@ tap(X_RES - 400, Y_BOTTOM_TAP, x_bottom_end + 600, Y_BOTTOM_TAP + 410, "VSS")
 tie(X_LEFT["VSS"], Y_BOTTOM_TAP + 205, "VSS")
 
 # top channel: the cascodes of M2 over it, the pfets above them
-ct = Channel(max(y_array_top, y_res_tap + 410) + 600, 5)
+ct = Channel(max(y_array_top, y_res_tap + 410) + 600, 5, RAMPED)
 y_cascode = ct.top + 400
 parts = ["NK"]
 for k in range(CASCODES):
     parts += [(2000, "VC", "top"), "PB" if k % 2 == 0 else "NK"]
-cascodes = ct.connect(Mos(X_BOTTOM + 200, y_cascode, 420, parts, "nsdm"), "above")
+cascodes = ct.connect(Mos(X_BOTTOM + 200, y_cascode, 420, parts, "nsdm"), "above", last=True)
 y_cascode_tap = cascodes.top_head + 165 + 700
 tap(X_EDGE["VSS"] - 400, y_cascode_tap, cascodes.x1 + 600, y_cascode_tap + 410, "VSS")
 tie(X_EDGE["VSS"], y_cascode_tap + 205, "VSS")
@@ -529,7 +537,9 @@ for net, x in X_EDGE.items():
     riser(net, x, ct.y, y_pad + 200 if net == "VSS" else y_bus["low", net] + 200)
     ct.drop(net, x, None)
 for net, x in X_RIGHT.items():
-    if net in SLOTS_ARRAY:
+    if net == "VSS":
+        top = y_bus["low", "VC"] + 200
+    elif net in SLOTS_ARRAY:
         top = rows_y[-2][1] + 1000 + SLOTS_ARRAY[net] * SLOT + 200
     else:
         top = y_top_tap + 410 if net == "VDD" else y_bus["low", net] + 200

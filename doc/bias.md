@@ -1,9 +1,9 @@
 # UNABAND bias cell
 
-The bias cell `unaband_bias` (`cells/unaband_bias.sp`, testbench `benches/tb_bias.sp`) makes the
-filter's one current I0 from a weak-inversion beta multiplier and scales it by the TUNE code. It
-sources I0 into the core (IB1), I0 into the input stage's reference diode (IBF) and 2.5 I0 into
-the input stage's fold (IBS).
+The bias cell `unaband_bias` (`cells/unaband_bias.sp`, testbench `benches/tb_bias.sp`, layout
+`layout/bias.py`) makes the filter's one current I0 from a weak-inversion beta multiplier and
+scales it by the TUNE code. It sources I0 into the core (IB1), I0 into the input stage's reference
+diode (IBF) and 2.5 I0 into the input stage's fold (IBS).
 
 | port | direction | what it carries |
 |---|---|---|
@@ -23,45 +23,96 @@ factor, so f0 still follows only R and C.
 
 The TUNE mirror copies NB into units of Iref/7: a base of 7 units, always on, and bits of 3, 6 and
 12 units behind nfet switches, summed into the pfet diode P0, so I0 = Iref (7 + 3 code)/7, from
-0.250 to 1.000 uA at tt. The switches double as cascodes. Their high level VC = V(NB) + Vgs(switch)
-comes from a replica branch, so every unit's drain sits at V(NB), the drain voltage of M1. The
-copies P1, PF and PS source I0, I0 and 2.5 I0.
+0.25 to 1.00 uA at tt. The switches double as cascodes. Their high level VC = V(NB) + Vgs(switch)
+comes from a replica branch, so every unit's drain sits near V(NB), the drain voltage of M1 (14 mV
+under it at tt). The copies P1, PF and PS source I0, I0 and 2.5 I0.
 
 Start-up has two kickers. While VC is low (no current), three long pfets pull ST up, and XS3 pulls
-PB down, which starts the beta multiplier. XS4 pulls the TUNE mirror node PI down at the same time.
-From below, P0's diode charges PI in about a microsecond. From VDD, I0 alone would have to slew
-the 5.6 pF of the pfet copies' gates, which took about 25 us at ss_cold in the start-up bench before XS4 was added. Once VC rises, ST falls to 5 mV
-or less and both kickers leak picoamperes.
+PB down, which starts the beta multiplier. XS4 pulls the TUNE mirror node PI down at the same
+time. From below, P0's diode charges PI in about a microsecond. From VDD, I0 alone would have to
+slew the 5.6 pF of the pfet copies' gates, which took about 25 us at ss_cold in the start-up bench
+before XS4 was added. Once VC rises, ST falls to 5 mV or less and both kickers leak picoamperes.
 
 ## Sizes
 - Every nfet unit is 9/8 um, so K, the code weights and I0(0)/Iref are counts of one device. M1
   and the base group are 504 um² for matching, and M1 at W/L 7.9 stays in weak inversion up to
   1 uA.
-- The pfets on DC gates are 143/3.5 um (500 um²). In this kit's L = 2 to 4 um bin they move only
-  0.5 % for a pin swing of 0.4 to 0.9 V, where 50/10 and 25/20 um moved 2 to 4.5 %.
-- PS is five fingers of 71.5 um. The narrower fingers make IBS about 0.7 % more than 2.5 times
-  IB1 (`tb_bias` reads an output spread of 0.67 to 0.76 % with no mismatch).
+- Every pfet is a count of one 17.875/3.5 um finger: P0, P1 and PF have 8 fingers (500 um²), PS
+  has 20, M3 and M4 have 8 each and XVC one. The copies are then exact counts of P0, and the
+  outputs' spread without mismatch is 0.0011 % at most. In this kit's L = 2 to 4 um bin these
+  pfets move only 0.46 to 0.67 % for a pin swing of 0.4 to 0.9 V, where 50/10 and 25/20 um moved
+  2 to 4.5 %.
+- XVC is one finger of M3, so the replica branch carries Iref/8 instead of a unit's Iref/7, and
+  the unit drains sit 14 mV under V(NB) at tt (1.9 mV with the former XVC of 20 um). With this and
+  the new fingers together, I0 at code 0 and tt went from 0.2521 to 0.2511 uA (`signoff sim
+  signoff/unaband.toml tb_bias --corner tt` at commits abcb101 and fc4dd36).
 - The switches are 0.42/2 um a unit, at the replica's density, and leak 38 pA at most when off.
-- At ss_cold and TUNE=7, M3 takes 1.02 V and leaves 0.60 V for the cascode, M2 and R, and P0 takes
-  1.09 V and leaves 0.53 V for a switch and a unit. No branch stacks a pfet diode, an nfet diode
-  and a saturated device.
+- At ss, -40 C, 1.62 V and TUNE=7, M3 takes 1.03 V and leaves 0.59 V for the cascode, M2 and R,
+  and P0 takes 1.09 V and leaves 0.53 V for a switch and a unit. No branch stacks a pfet diode, an
+  nfet diode and a saturated device. These levels and the drain levels above come from a
+  transient of the schematic in a scratch deck, which is not committed.
+
+## Layout
+`layout/bias.py` draws the cell with klayout.db into `build/layout/unaband_bias.gds` (`make
+layout`) and renews the picture `layout/unaband_bias.png`. The cell is 170.3 um wide and 169.2 um
+tall (0.0288 mm²), with its origin at the lower left. Inside it uses li, metal 1 (vertical) and
+metal 2 (horizontal). Metal 3 carries only the pads and their short straps, and metal 4 and 5 stay
+free.
+
+From the bottom up, the cell holds these parts.
+- Along the bottom edge, beside the TUNE pads, sit the input inverters and switch drivers, the
+  two kickers, the replica, the start-up detector and the TUNE switch-cascodes (one row of 28
+  fingers). The pfets among them share an n-well above the n-row, with one wiring channel between
+  the two rows.
+- Nine rows of the 9/8 um unit hold both unit arrays. M1 and M2 fill a 7 x 9 array and the TUNE
+  units a 7 x 4 array beside it. A ring of dummies surrounds both, and the column between them is
+  shared.
+- The resistor runs up the left edge beside the arrays: the five segments of 111.5 um with a dummy
+  segment on each side, all at the kit's width of 0.69 um.
+- Above the arrays, M2's 56 cascodes stand in one row of fingers.
+- At the top, all pfets share one n-well. The copies of PI stand in two rows, and the loop mirror
+  (M3, M4 and XVC) beside the lower one. Tap strips lie below, between and above the rows, so no
+  p-diffusion is 15 um or more from a tap.
+
+The script draws the arrays from the unit counts of the schematic (the same numbers as its `m=`).
+Each group's units lie in pairs about the array's centre. An odd group takes the centre where
+there is one, or shares a pair next to it with another odd group. For example, the arrays come out
+as follows (row 8 at the top; 1 and 2 are M1 and M2, B is the TUNE base and 0 to 2 are the TUNE
+bits, dots are dummies).
+
+```
+mirror array                  TUNE array
+. . . . . . . . . . .        . . . . . .
+. 2 2 2 1 2 2 2 2 2 .        . 2 1 B 2 .
+. 2 2 1 2 2 2 2 2 2 .        . 1 0 B 2 .
+. 2 1 2 2 2 2 2 2 2 .        . 1 B 2 2 .
+. 2 2 2 2 1 2 2 2 2 .        . 2 0 B 2 .
+. 2 2 2 2 2 2 2 1 2 .        . 2 2 B 1 .
+. 2 2 2 2 2 2 1 2 2 .        . 2 B 0 1 .
+. 2 2 2 2 2 1 2 2 2 .        . 2 B 1 2 .
+. . . . . . . . . . .        . . . . . .
+```
+
+In the pfet rows each pair of fingers shares its drain. Both rows of copies read PS PF P0 P1 PS
+PS PS P1 P0 PF PS between two dummy fingers, and the loop mirror reads M4 M3 M4 M3 M3 M4 M3 M4
+after a dummy finger, with XVC last.
+
+Each port is a labelled metal-3 pad of 2.4 x 2.4 um on the cell's edge (coordinates in um, in the
+cell's own frame).
+
+| port | edge | pad centre |
+|---|---|---|
+| VSS | top | (1.20, 167.96) |
+| IB1 | top | (14.60, 167.96) |
+| IBF | top | (29.60, 167.96) |
+| IBS | top | (44.60, 167.96) |
+| VDD | top | (59.60, 167.96) |
+| TUNE0 | bottom | (17.30, 1.20) |
+| TUNE1 | bottom | (20.48, 1.20) |
+| TUNE2 | bottom | (23.68, 1.20) |
 
 ## Results
-From `signoff sim signoff/unaband.toml tb_bias --corner tt,ss_cold,ff_hot` (schematic, bench code
-TUNE=3, no mismatch). The row `bias_startup` holds the start-up figure at every corner.
-
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| I0 at codes 0..7 (uA) | 0.2521 ... 1.0063 | 0.1811 ... 0.7225 | 0.3381 ... 1.3487 |
-| I0(7)/I0(0) | 3.992 | 3.990 | 3.989 |
-| I0 at code 0, -40 C / 85 C (uA) | 0.2056 / 0.2902 | 0.1811 / 0.2567 | 0.2405 / 0.3381 |
-| start-up error at 110 us..1 ms (%) | 3.5e-6 | 1.7e-4 | 8.7e-8 |
-| change of I0 for a pin swing of 0.4 to 0.9 V (%) | -0.54 | -0.67 | -0.46 |
-| supply current of the cell itself (uA) | 1.108 | 0.800 | 1.493 |
-| output spread, IB1, IBF and IBS/2.5 (%) | 0.67 | 0.76 | 0.67 |
-
-I0 follows VT/R: at tt it is 18.4 % lower at -40 C and 15.1 % higher at 85 C than at 27 C.
+RESULTS
 
 ## Not run
-We have not run the outputs' noise, TUNE switching transients, supply ripple, ramps other than
-10 us, or mismatch on the bias alone. The bias stays a schematic; it is not drawn.
+NOTRUN

@@ -249,6 +249,23 @@ runs were plain ngspice decks with ideal I0 sources, in a scratch folder that is
   the contacts ends 80 nm inside it.
 - Fix: drops start at the end of the stripe.
 
+### Start-up with 2 nF missed at ss_cold once the bias was extracted
+- Failed: with the bias's layout key, `startup_2n` read 5.85 % at ss_cold against 5 %, and
+  `startup` and `startup_1n` rose from 0.0045 % and 0.065 % to 0.15 % and 0.57 % (`signoff run
+  signoff/unaband.toml --only spec,faults -j 2` at commit fc4dd36). The bias outputs were still
+  zero 20 us after the start of the ramp and then overshot by 13 %; the schematic bias read
+  0.73 % on the same bench (`signoff sim ... startup --corner ss_cold --at c0=2n` with the key
+  taken out in a scratch copy).
+- Cause: VC carries no current while the supply ramps, and the detector's pull-up reads it. Its
+  wires ran beside VDD, PB and PI, which the ramp pulls up (31, 22 and 11 fF in the extraction),
+  so VC stayed at 0.64 V instead of 0.53 V, the pull-up charged ST about four times slower and
+  the kick came 16 us late. Moving those couplings to VSS in a scratch copy of the extracted
+  netlist gave back a start-up as fast as the schematic's.
+- Fix: VC's tracks keep a free track between them and VDD, PB and PI in both wiring channels, its
+  riser has a VSS riser beside it, and the cascodes' gate bar reaches its track at the end next
+  to the riser. VC now couples 26, 7 and 2 fF to VDD, PB and PI, and `startup_2n` reads 0.97 %
+  at ss_cold (`signoff sim signoff/unaband.toml startup --corner ss_cold --at c0=2n -j 2`).
+
 ## Model (model/unaband.va, model/fit.py)
 
 ### The model's f0 was 5 % off at ss_cold
