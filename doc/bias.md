@@ -112,7 +112,56 @@ cell's own frame).
 | TUNE2 | bottom | (23.68, 1.20) |
 
 ## Results
-RESULTS
+The drawn bias alone passes `signoff run signoff/bias.toml -j 2` at commit cac5cf3 with SIGNOFF
+PASS. DRC finds no violation in the kit's KLayout deck or in Magic's full rules, LVS matches 43
+devices and the 8 ports, and the extraction holds 2467 fF of wiring. The row `bias_startup` is met
+at every corner, and the fault `bias_kicker_gate_on_vc` is caught there (100 % at every corner).
+
+The bias bench on the extracted cell (`signoff sim signoff/bias.toml tb_bias --corner
+tt,ss_cold,ff_hot`) and on the schematic (`signoff sim signoff/unaband.toml tb_bias --schematic
+--corner tt,ss_cold,ff_hot`), at cac5cf3 and fc4dd36 (the schematic is the same at both), at the
+bench code TUNE=3 and with no mismatch, agree in every current to five digits. Only the start-up error differs.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| I0 at codes 0..7 (uA) | 0.2511 ... 1.0022 | 0.1803 ... 0.7197 | 0.3367 ... 1.3433 |
+| I0(7)/I0(0) | 3.992 | 3.991 | 3.990 |
+| I0 at code 0, -40 C / 85 C (uA) | 0.2046 / 0.2890 | 0.1803 / 0.2557 | 0.2393 / 0.3367 |
+| start-up error at 110 us..1 ms, extracted (%) | 6.2e-6 | 1.2e-4 | 3.2e-6 |
+| start-up error at 110 us..1 ms, schematic (%) | 2.8e-6 | 2.0e-4 | 7.9e-8 |
+| change of I0 for a pin swing of 0.4 to 0.9 V (%) | -0.54 | -0.67 | -0.46 |
+| supply current of the cell itself (uA) | 1.101 | 0.796 | 1.487 |
+| output spread, IB1, IBF and IBS/2.5 (%) | 0.0005 | 0.0011 | 0.0001 |
+
+I0 follows VT/R: at tt it is 18.5 % lower at -40 C and 15.1 % higher at 85 C than at 27 C.
+
+With the bias's layout key in `signoff/unaband.toml`, every system bench runs on the extracted
+bias and core, with the input stage as a schematic. `signoff run signoff/unaband.toml --only
+spec,faults -j 2` at cac5cf3 met every row and caught all three faults. The rows that the bias
+drives read as follows (tt / ss_cold / ff_hot).
+
+| row | limit | result |
+|---|---|---|
+| `f0_tune3` | 140 to 360 kHz | 243.6 / 186.2 / 318.2 kHz |
+| `tune_ratio` | at least 3.3 | 3.754 / 3.709 / 3.761 |
+| `startup` | at most 5 % | 0.00063 / 0.0149 / 0.00002 % |
+| `startup_1n`, `startup_2n` | at most 5 % | 0.079 % and 0.97 % at worst, both at ss_cold |
+| `bias_startup` | at most 5 % | 6.2e-6 / 1.2e-4 / 3.2e-6 % |
+| `retune` | at most 5 % | 0 / 5.5e-5 / 0 % |
+| `idd` (at 1.8 V, 27 C, TUNE=7) | at most 25 uA | 18.65 / 16.53 / 21.71 uA |
+| `model_f0` | within 5 % | 2.08 / 2.70 / 1.99 % |
+
+The fault `bias_tune2_nine_units` moved `model_f0` to 19.7 to 20.7 %, and `bias_kicker_gate_on_vc`
+moved `startup` to 100 % at every corner. Both are made in the schematic and the layout script
+alike.
+
+The extracted bias adds 322 devices and 184 capacitors to every system bench. At cac5cf3, `signoff
+sim signoff/unaband.toml ac --corner tt -j 2` (the nominal run, the 1 nF run and 100 mismatch
+samples) took 6 min 30 s with the key and 3 min 58 s without it in a scratch copy, or 12.1 against
+7.4 CPU minutes, on this shared machine. The whole run above took 20 min 16 s on two cores.
 
 ## Not run
-NOTRUN
+We have not run the outputs' noise on their own, TUNE switching transients beyond the retuning
+bench, supply ripple, ramps other than 10 us, or mismatch on the bias alone (the system rows with
+samples simulate it only inside the whole filter). The bias's layout has no row of its own on wire
+resistance (the extraction is capacitance only), and antenna rules are not run.
