@@ -155,6 +155,10 @@ The fault `bias_tune2_nine_units` moved `model_f0` to 19.7 to 20.7 %, and `bias_
 moved `startup` to 100 % at every corner. Both are made in the schematic and the layout script
 alike.
 
+The extracted bias lowers H0 at tt without mismatch from 0.512 to 0.514 over the codes with its
+schematic to 0.500 to 0.504 (the two `ac` runs below). We have not traced the cause. IBS, the
+input stage's fold node, carries 61 fF of wiring inside the cell.
+
 The extracted bias adds 322 devices and 184 capacitors to every system bench. At cac5cf3, `signoff
 sim signoff/unaband.toml ac --corner tt -j 2` (the nominal run, the 1 nF run and 100 mismatch
 samples) took 6 min 30 s with the key and 3 min 58 s without it in a scratch copy, or 12.1 against
