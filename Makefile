@@ -23,6 +23,7 @@ sim:
 
 layout:
 	$(PYTHON) layout/core.py
+	$(PYTHON) layout/input.py
 
 blocks: layout
 	signoff sim signoff/unaband.toml tb_input tb_cccii tb_buffer tb_bias --corner tt

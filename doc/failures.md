@@ -129,6 +129,83 @@ runs were plain ngspice decks with ideal I0 sources, in a scratch folder that is
 - Fix: the fold-current detector above, whose only state with the kick on is the one where the
   fold carries nothing.
 
+### The input stage's voltage noise was half the output noise at 47 pF (design review, DR-14)
+- Failed: the stretch noise row at TUNE=3 read 5.15 / 3.55 / 7.13 nA at C0 = 2 pF and 5.59 /
+  3.82 / 7.83 nA at 47 pF (tt / ss_cold / ff_hot), so the part that C0 turns into current,
+  sqrt(N47^2 - N2^2), was 2.18 / 1.40 / 3.25 nA; the supply row read 18.72 / 16.58 / 21.78 uA.
+- Cause: the booster XM3 ran on 0.5 I0 at L = 0.3 um, and the noise split by device showed the
+  load's reference (XNP, XMBF, XPD and the bias behind IBF) reaching PIN through the load as
+  much as XM3 itself. A diagnostic run with an ideal 1 uF on the load's gate left 1.57 / 1.01 /
+  2.36 nA.
+- Fix: the booster on 2 I0 (16 of XPD's units), its load's gate behind a low-pass of four
+  transmission-gate pairs and a 1.4 pF MOS capacitor to VDD, and the loop re-centred (the next
+  notes). The attempts on the way, with the core extracted and the bias as a schematic:
+
+| attempt | N at 2 pF (nA) | N at 47 pF (nA) | C0 part (nA) | idd (uA) | what stopped it |
+|---|---|---|---|---|---|
+| as built | 5.151 / 3.550 / 7.125 | 5.595 / 3.816 / 7.833 | 2.18 / 1.40 / 3.25 | 18.72 / 16.58 / 21.78 | |
+| 1: load 1.5 I0 in 12 units of 4/3.5 um, nfet filter, XM3 20/1 um | 5.148 / 3.548 / 7.121 | 5.197 / 3.582 / 7.201 | 0.71 / 0.49 / 1.07 | 19.60 / 17.37 / 22.80 | start-up, 2 nF at ss_cold: 68 % |
+| 2: load 2 I0 in 16 units of 2/1.75 um | 5.147 / 3.547 / 7.119 | 5.181 / 3.566 / 7.181 | 0.59 / 0.37 / 0.94 | 20.10 / 17.85 / 23.33 | start-up, 2 nF at ff_hot: 19.9 % |
+| 3: transmission-gate filter, a 10 fF capacitor on B | 5.147 / 3.547 / 7.119 | 5.181 / 3.566 / 7.181 | 0.59 / 0.37 / 0.95 | 20.10 / 17.85 / 23.33 | step overshoot 18.9 % at tt (schematic) |
+| 4: XM3 at L = 0.35 um, output diode units of 5/16 um, no capacitor on B | 5.146 / 3.546 / 7.117 | 5.187 / 3.570 / 7.190 | 0.65 / 0.41 / 1.02 | 20.10 / 17.85 / 23.33 | step overshoot 21.9 % at ss_cold (extracted) |
+| 5: XM3 at L = 0.3 um, output diode units of 8/16 um, stage extracted (as built) | 5.147 / 3.557 / 7.119 | 5.189 / 3.581 / 7.195 | 0.66 / 0.41 / 1.04 | 20.10 / 17.85 / 23.33 | |
+
+  Attempts 1 to 4 were run as `signoff sim` of the noise bench (`--at c0=2p,47p --at tune=3`) and
+  the idd bench (`--at vdd=1.8 --at temp=27 --at tune=7`) on the schematic stage, from a scratch
+  configuration with the cells and benches of signoff/unaband.toml. Attempt 5 is `signoff sim
+  signoff/unaband.toml noise --corner tt,ss_cold,ff_hot --at c0=2p,47p --at tune=3` and the idd
+  row of `signoff run signoff/unaband.toml --only spec`, with the stage extracted. With 1 nF the
+  noise now reads 8.7 / 6.2 / 11.5 nA. The stretch row itself still misses: what is left is
+  the core's, the output chain's and the bias's noise, which the input stage cannot remove.
+
+### Twelve large load units on B held the precharge past 100 us
+- Failed: attempt 1 above: `startup` with 2 nF at ss_cold read 68 % and with 1 nF 3.0 %.
+- Cause: the load's drains put an estimated 50 fF on B. When the kick lands PIN, XM3 must pull B
+  down from VDD before the fold carries current and the kick ends; with that capacitance PIN
+  overshot by 3 to 8 mV, and M2 alone (I0) brings it back, 40 to 55 us on 2 nF. The filter's
+  delay at power-up added 5 us.
+- Fix: units of 2/1.75 um (3.5 um2, the same W/L); the sixteen drains on B are 32 um wide in all,
+  against 48 um, and are drawn in shared pairs.
+
+### The nfet filter held the load off at ff_hot
+- Failed: attempt 2 above: `startup` at ff_hot read 9.3 % with 1 nF and 19.9 % with 2 nF.
+- Cause: at ff_hot PG sits 0.8 V below VDD, so the filter's nfets, gates at VDD and sources near
+  1.2 V, conduct only near equilibrium; the load's gate, held at VDD by its capacitor at
+  power-up, took about 70 us to come down.
+- Fix: a pfet with its gate at VSS beside each nfet. At the reference's VSG a pair measures 0.37
+  MOhm at ss_cold, 0.69 at tt and 1.16 at ff_hot (a scratch operating point), and the start-up
+  rows now read 0.48 % at worst (2 nF at ss_cold, stage extracted).
+
+### More booster current made the loop ring
+- Failed: attempt 3 above: `tb_input` overshoot 18.9 % at tt with 47 pF against 20 %; with
+  output diode units of 4/16 um, which flattened the transfer to 1.3 %, it read 31 %.
+- Cause: at L = 1 um XM3's output conductance no longer damps the loop's resonance with C0
+  (a 24 % peak near 3.2 MHz at ff_hot, TUNE=7, in a scratch AC run), and the output diode's
+  pole had been hiding the ringing.
+- Fix: XM3 back at a short L (0.35, then 0.3 um), whose output conductance grows with I0 as the
+  loop does, and no capacitor on B.
+
+### B's wiring doubled its capacitance (design review, DR-13)
+- Failed: attempt 4 above, extracted: `input_step` read 21.9 % at ss_cold with 47 pF (`signoff
+  sim signoff/input.toml tb_input --samples 0`), where the schematic read 10.0 %.
+- Cause: B runs along the sixteen load units. On the stage as built, a scratch AC run at tt with
+  TUNE=3's currents gives B 19.5 fF on the schematic and 42.7 fF on the extraction, whose
+  wiring capacitance on B is 22 fF, mostly to VDD and VSS.
+- Fix: the stage re-centred on the extracted B, with an ideal 20 fF on B in the schematic runs
+  standing for the wiring: XM3 at L = 0.3 um for more damping and the output diode back at its
+  8/16 um units, whose pole filters the ringing. Extracted, the stage now overshoots 11.6 % at
+  worst and is flat within 3.35 % over 30 samples at each corner (`signoff run
+  signoff/input.toml`).
+
+### The step test's end point fell outside the transient
+- Failed: with each run's own f0, `tb_input` at ss_cold printed `overshoot_pct = -99.87` for
+  code 7; the sign-off reported the measure as not found.
+- Cause: `meas ... at=` on the transient's stop time, which rounding can put past the last point;
+  the failed measure kept the value 0 that the bench had set, and the check on the step's size
+  passed on it.
+- Fix: the end point two steps before the stop time, every measure set to -1 first and all four
+  checked before a figure is printed.
+
 ## Layout (layout/core.py)
 
 ### LVS: the cascode stacks and IB1 came apart
