@@ -1,7 +1,8 @@
 # UNABAND: tunable current-mode bandpass filter IP on SKY130.
 #   make sim [CORNER=tt TEMP=27 VDD=1.8 TUNE=3]   the whole filter's AC, THD, supply-current and noise
 #                                                 benches in ngspice (schematic netlists)
-#   make layout                                   draws the core: build/layout/unaband_core.gds
+#   make layout                                   draws the core, the input stage, the bias and the macro:
+#                                                 build/layout/unaband_core.gds ... unaband.gds
 #   make blocks                                   block benches at tt
 #   make crossings                                block and system benches at the corner crossings
 #   make flow                                     the TUNE register's OpenROAD flow: slack and violations
@@ -25,7 +26,9 @@ sim:
 
 layout:
 	$(PYTHON) layout/core.py
+	$(PYTHON) layout/input.py
 	$(PYTHON) layout/bias.py
+	$(PYTHON) layout/unaband.py
 
 blocks: layout
 	signoff sim signoff/unaband.toml tb_input tb_cccii tb_buffer tb_bias --corner tt
@@ -38,12 +41,16 @@ test: pytest layout rtl signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The core's drawn view first (DRC, LVS and its own row), then the whole filter on its extraction.
+# Each drawn leaf first (DRC, LVS and its own row), then the macro as one cell, then the whole
+# filter on the leaves' extractions.
 # The last line decides: only SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is on
 # signoff/pending, which is printed here.
 signoff:
 	@echo "== signoff/pending (open items)"; cat signoff/pending
 	signoff run signoff/core.toml
+	signoff run signoff/input.toml
+	signoff run signoff/bias.toml
+	signoff run signoff/macro.toml
 	signoff run signoff/unaband.toml
 
 # The TUNE register for Icarus and d_cosim
