@@ -2,15 +2,19 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/unaband_input.sp
 .include cells/unaband_core.sp
-.param vdd=1.8 tune=3 c0=47p steptest=1
-.param i0={0.25u*(7 + 3*tune)/7} istep=0
+.include cells/unaband_bias.sp
+.param vdd=1.8 tune=3 c0=47p steptest=1 istep=0
 
-* supplies and the bias as ideal multiples of the code's I0
+* supplies, and the bias at the bench's code, so that f0 and I0 are the corner's own
 VDD vdd 0 {vdd}
 EMID vmid 0 vdd 0 0.5
-IBF vdd ibf {i0}
-IBS vdd ibs {2.5*i0}
-IB1 vdd ib1 {i0}
+ET0 tune0 0 vdd 0 {tune - 2*floor(tune/2)}
+ET1 tune1 0 vdd 0 {floor(tune/2) - 2*floor(tune/4)}
+ET2 tune2 0 vdd 0 {floor(tune/4)}
+XBIAS vdd 0 tune0 tune1 tune2 b1 bf bs unaband_bias
+VIB1 b1 ib1 0
+VIBF bf ibf 0
+VIBS bs ibs 0
 
 * transducer: C0 and 100 MOhm, with a small current step at 10 us for the step test
 IIN 0 pin dc 0 ac 1 pwl(0 0 10u 0 10.01u {istep})
@@ -32,7 +36,7 @@ XLOAD outd outd 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=2
 .control
 * Per code, over the band f0/2..2 f0 of the f0 that this run measures at that code:
 *   f0_khz_code<N>    f0 of the filter, the geometric mean of its -3 dB points
-*   copy_dc_code<N>   DC current sunk at INJ over I0 (design 0.5)
+*   copy_dc_code<N>   DC current sunk at INJ over the stage's I0 from IBF (design 0.5)
 *   gain_code<N>      |I(INJ)/Iin| at f0 (design r = 1/3)
 *   flat_pct          largest deviation of |I(INJ)/Iin| from its value at f0 over the band
 *   zin_kohm_code<N>  |Zin| of the stage at f0, C0 and 100 MOhm taken out
@@ -43,7 +47,7 @@ foreach code 0 1 2 3 4 5 6 7
   alterparam istep=0
   reset
   op
-  let i0v = 0.25e-6*(7 + 3*$code)/7
+  let i0v = i(vibf)
   let copydc = i(vam)/i0v
   let vpin = v(pin)
   let dostep = v(steptest)

@@ -201,11 +201,12 @@ pin = Channel(y4 + 10000 + HEAD + 165 + 200, ["PIN"])
 # dummies at the ends; the detector beside, its gate on ND too
 GROUP = ["dummy", "XND", "XND", "XNC", "XND", "dummy"]
 DRAIN = {"XND": "ND", "XNC": "INJ", "dummy": "VSS"}
+WIDTH = {"XND": 8000, "XNC": 8320, "dummy": 8000}
 units = []
 x = X0
 for name in GROUP:
     gate_net = "VSS" if name == "dummy" else "ND"
-    units.append(Mos(x, y1, 8000, [("VSS", ch0), (16000, gate_net, "bottom"), (DRAIN[name], ch0)], "nsdm"))
+    units.append(Mos(x, y1, WIDTH[name], [("VSS", ch0), (16000, gate_net, "bottom"), (DRAIN[name], ch0)], "nsdm"))
     x = units[-1].x1 + 400
 detector = Mos(x + 1000, y1, 2000, [("VSS", ch0), (16000, "ND", "bottom"), ("KN", ch0)], "nsdm")
 for unit in (units[0], units[-1]):
