@@ -3,7 +3,7 @@
 .include cells/unaband_input.sp
 .include cells/unaband_core.sp
 .include cells/unaband_bias.sp
-.param vdd=1.8 tune=3 c0=47p steptest=1 istep=0
+.param vdd=1.8 tune=3 c0=47p steptest=1 band=1 istep=0
 
 * supplies, and the bias at the bench's code, so that f0 and I0 are the corner's own
 VDD vdd 0 {vdd}
@@ -22,9 +22,11 @@ CC0 pin pc0 {c0}
 VC0 pc0 0 0
 RC0 pin 0 100meg
 
-* steptest = 0 leaves the step test out, for the sampled rows
+* steptest = 0 leaves the step test out, and band = 0 the AC too, for the sampled rows
 VSTEP steptest 0 {steptest}
 RSTEP steptest 0 1
+VBAND band 0 {band}
+RBAND band 0 1
 
 * the stage's copy into the core's tank node, the core's output into the fixture's nfet diode
 XDUT vdd 0 pin inj ibf ibs unaband_input
@@ -36,7 +38,7 @@ XLOAD outd outd 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=2
 .control
 * Per code, over the band f0/2..2 f0 of the f0 that this run measures at that code:
 *   f0_khz_code<N>    f0 of the filter, the geometric mean of its -3 dB points
-*   copy_dc_code<N>   DC current sunk at INJ over the stage's I0 from IBF (design 0.5)
+*   copy_dc_code<N>   DC current sunk at INJ over the stage's I0 from IBF (design 0.5), alone with band = 0
 *   gain_code<N>      |I(INJ)/Iin| at f0 (design r = 1/3)
 *   flat_pct          largest deviation of |I(INJ)/Iin| from its value at f0 over the band
 *   zin_kohm_code<N>  |Zin| of the stage at f0, C0 and 100 MOhm taken out
@@ -52,7 +54,11 @@ foreach code 0 1 2 3 4 5 6 7
   let vpin = v(pin)
   let dostep = v(steptest)
   set dosteps = "$&dostep"
+  let doband = v(band)
   echo "copy_dc_code$code = $&copydc"
+  if doband < 0.5
+    continue
+  end
   echo "vpin_code$code = $&vpin"
   set i0s = "$&i0v"
 

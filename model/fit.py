@@ -190,6 +190,9 @@ def fit(setting, folder):
     """Run the block benches, then turn their figures into the model's parameters."""
     os.makedirs(folder, exist_ok=True)
     jobs = {b: (setting.deck(f"benches/{b}.sp"), os.path.join(folder, b)) for b in BLOCK_BENCHES}
+    # The stage's step test takes most of tb_input's time, and the fit uses none of it.
+    jobs["tb_input"] = (setting.deck("benches/tb_input.sp", extra=[".param steptest=0"]),
+                        os.path.join(folder, "tb_input"))
     jobs["idd"] = (setting.deck("benches/idd.sp", extra=[".param tune=7"]),
                    os.path.join(folder, "idd"))
     with ThreadPoolExecutor(max_workers=len(jobs) + 1) as pool:
