@@ -225,6 +225,30 @@ runs were plain ngspice decks with ideal I0 sources, in a scratch folder that is
 - Fix: the end point two steps before the stop time, every measure set to -1 first and all four
   checked before a figure is printed.
 
+### The copy's DC missed its row once the bench ran on the bias
+- Failed: `input_copy` read 0.4469 I0 at ss_cold, sample 6, against 0.45 (`signoff run
+  signoff/unaband.toml`, every leaf extracted), after `tb_input` was changed to take IB1, IBF and
+  IBS from the bias instead of ideal sources. The copy read 0.466 / 0.484 / 0.494 I0 at ss_cold /
+  tt / ff_hot with no mismatch.
+- Cause: the copy's drain sits at IN, 0.2 to 0.3 V, and the output diode's at its VGS, so the
+  copy runs 1 to 7 % short through its output conductance. With ideal bias sources the bench had
+  also left out the mismatch of the bias's PS and PF copies, which reaches the copy 1.67 times
+  over (copy = (IBS - I0)/3).
+- Fix: the copy XNC 8.32 um wide, 4 % wider than the diode's unit and in the same width bin,
+  drawn so. It now reads 0.485 / 0.504 / 0.514 I0 with no mismatch (`signoff sim
+  signoff/unaband.toml tb_input --at c0=47p --at steptest=0 --samples 0`).
+
+### The flatness over each run's own f0 read higher at ff_hot
+- Failed: not a miss, a loss of margin. With the core behind the stage on ideal I0, `input_flat`
+  read 3.35 % at worst (30 samples); with the bias behind it, so that each run's f0 is the
+  corner's (560 kHz at TUNE=7 on ff_hot against 430 kHz), it reads 4.45 % at ff_hot, sample 18
+  (`signoff run signoff/input.toml`).
+- Cause: the transfer droops toward 2 f0 at the top codes. The output diode's units (8/16 um, about
+  3 pF on ND) reach moderate inversion at 2 uA, so their pole no longer follows f0.
+- Fix: none yet. A smaller output diode raises the pole but lets the loop's resonance with C0
+  through (the note "More booster current made the loop ring" above: 31 % overshoot with 4/16 um
+  units). The row holds with 11 % margin.
+
 ## Layout (layout/core.py)
 
 ### LVS: the cascode stacks and IB1 came apart
@@ -279,6 +303,31 @@ runs were plain ngspice decks with ideal I0 sources, in a scratch folder that is
   1 ms, alternating from one time point to the next with every node still.
 - Cause: the trapezoidal rule's ringing on the input stage's current nodes.
 - Fix: `.option method=gear` in the start-up bench, as in tb_bias.
+
+### tb_input took half of the sign-off's simulation time
+- Failed: once the stage's bench ran on the extracted bias and core, its 99 runs took 2,900 s of
+  simulation in one `signoff run signoff/unaband.toml`, and the model's fit, which runs it at
+  every corner, 355 s a corner. The whole sign-off took 28 minutes at `-j 6`.
+- Cause: the copy's 90 sampled runs made each code's AC sweep too, and the fit ran the step test,
+  although neither row uses them.
+- Fix: `band = 0` leaves the AC out of the copy's runs, and the fit sets `steptest = 0`. The
+  model bench at tt now takes 23 s.
+
+## Layout (layout/unaband.py)
+
+### The core's VMID could not be reached from outside
+- Failed: the first macro script found no free metal-3 column to reach the core's VMID.
+- Cause: VMID's track in the core was one via over the followers' gates, 0.3 um from the met3
+  riser of IN.
+- Fix: each port's track in the core runs to the core's left edge, in its own column (`layout/core.py`).
+
+### The input stage's layout fault no longer applied
+- Failed: CI on the commit that widened the copy stopped at `signoff run signoff/input.toml`:
+  the fault `input_copy_drain_on_nd` could not be applied ("1 out of 1 hunk FAILED").
+- Cause: the copy's width went into a new line beside the line that the fault's patch changes, so
+  the patch's context no longer matched `layout/input.py`.
+- Fix: the patch remade against the drawn script. Each fault's patch is now dry-run against the
+  tree (`patch -p1 --dry-run`) before a layout script is committed.
 
 ## Bias (unaband_bias, tb_bias)
 
