@@ -15,7 +15,7 @@ XMK2 NO VBC N2 VDD sky130_fd_pr__pfet_01v8 w=10.5 l=0.5 m=2 mult=2 as=3.045 ad=3
 
 * output gain, outside the inductor loop
 XNO NO NO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; c branch into an nfet diode
-XNO2 PO NO VSS VSS sky130_fd_pr__nfet_01v8 w=4.02 l=8 as=1.166 ad=1.166 ps=8.62 pd=8.62 ; 1.005:1 centres H0 over the corners on the extraction
+XNO2 PO NO VSS VSS sky130_fd_pr__nfet_01v8 w=3.72 l=8 as=1.079 ad=1.079 ps=8.02 pd=8.02 ; 0.93:1 centres H0 between its limits with every leaf extracted
 XPO PO PO VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; pfet diode
 XPOUT OUT PO VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 m=6 mult=6 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; gain 3 = 1/r
 .ends unaband_buffer

@@ -311,8 +311,8 @@ for device in mirror_b:
     head_bar(device.gates[0], device.gates[-1], device.top_head)
     gate_drop(ch1, device, len(device.gates) // 2)
 
-specs = [(4000, ["VSS", (8000, "NO", "top"), "NO"]), (4020, ["VSS", (8000, "NO", "top"), "PO"])]
-output_n = place(mirror_b[-1].x1 + 2000, y_row, specs, "nsdm", ch1, top_head=y_row + 4020 + HEAD)
+specs = [(4000, ["VSS", (8000, "NO", "top"), "NO"]), (3720, ["VSS", (8000, "NO", "top"), "PO"])]
+output_n = place(mirror_b[-1].x1 + 2000, y_row, specs, "nsdm", ch1, top_head=y_row + 4000 + HEAD)
 head_bar(output_n[0].gates[0], output_n[1].gates[0], output_n[0].top_head)
 gate_drop(ch1, output_n[0])
 
