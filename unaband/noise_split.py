@@ -10,8 +10,9 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
+
+from unaband.record import commit
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -101,13 +102,6 @@ def split(devices):
         a, b = power.get(group, (0.0, 0.0))
         power[group] = (a + whole ** 2, b + flicker ** 2)
     return {group: (math.sqrt(a), math.sqrt(b)) for group, (a, b) in power.items()}
-
-
-def commit():
-    r = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return (r.stdout.strip() or "unknown") + (" with uncommitted changes" if dirty else "")
 
 
 def table(runs):

@@ -47,10 +47,13 @@ def code_table(run):
 
 
 def commit():
+    """HEAD's short hash, and whether tracked files that a run can read differ from it. Files
+    under doc/ are left out: no bench or script reads them, and the generators write there."""
     r = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                        text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                            capture_output=True, text=True).stdout.splitlines()
+    dirty = [line for line in status if not line[3:].startswith("doc/")]
     return (r.stdout.strip() or "unknown") + (" with uncommitted changes" if dirty else "")
 
 
