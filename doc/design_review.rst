@@ -2,8 +2,9 @@ Design review
 =============
 
 This is the project's review table. It lists every finding of the reviews of the UNABAND plan:
-DR-1 to DR-5 from the first review, the two cases of the second review, and DR-6 to DR-11 from the
-review of the plan's version 3. Each row gives the failing case, its severity, the fix (or why
+DR-1 to DR-5 from the first review, the two cases of the second review, DR-6 to DR-11 from the
+review of the plan's version 3, and DR-12 to DR-15 from the review of its version 4 (the macro
+and the noise). Each row gives the failing case, its severity, the fix (or why
 there is none) and the test or run that covers it, with the figures that the run gave.
 
 Severity is *high* when a binding row of the specification fails without the fix, *medium* when a
@@ -12,12 +13,16 @@ project row or the margin of a binding row is at stake, and *low* otherwise.
 Runs
 ----
 
-Unless a row names another run, a figure comes from ``signoff run signoff/unaband.toml`` of
-2026-12-24 (run S), with the core drawn and extracted and the input stage and the bias as
-schematics, at the corners tt, ss_cold and ff_hot. Its table is ``build/signoff/unaband/spec/table.md``.
-Block-bench figures come from ``signoff sim signoff/unaband.toml BENCH --corner tt,ss_cold,ff_hot``
-of the same day (run B, schematic blocks, no mismatch), and the noise table from
-``signoff sim signoff/unaband.toml noise --at c0=2p,47p,1n --at tune=3`` (run N, extracted core).
+Every run named here is at commit a96ddc8 (2026-12-24). Unless a row names another run, a
+figure comes from ``signoff run signoff/unaband.toml`` (run S), with every leaf (core, input
+stage, bias) drawn and extracted, at the corners tt, ss_cold and ff_hot; its table is
+``build/signoff/unaband/spec/table.md``. ``make signoff`` ran it after the leaves' and the
+macro's own configurations (run L: ``signoff/core.toml``, ``signoff/input.toml``,
+``signoff/bias.toml``, ``signoff/macro.toml``), each SIGNOFF PASS. Block-bench figures come from
+``signoff sim signoff/unaband.toml tb_cccii tb_buffer --corner tt,ss_cold,ff_hot`` (run B,
+schematic blocks, no mismatch), the noise table from ``signoff sim signoff/unaband.toml noise
+--at c0=2p,47p,1n --at tune=3`` (run N, every leaf extracted), and the noise split from ``make
+noise-split`` (schematics).
 
 Table
 -----
@@ -39,7 +44,7 @@ Table
      - Attempt 1 of the THD path. The input stage feeds the core a third of the input current
        (r = 0.328 at tt), and the output gain 1/r is taken outside the inductor loop. HD2 falls
        by r. The pseudo-differential core was not needed.
-     - Row ``thd`` (``thd`` bench, every corner): 1.26 % tt, 1.76 % ss_cold, 0.94 % ff_hot, met.
+     - Row ``thd`` (``thd`` bench, every corner): 1.31 % tt, 1.84 % ss_cold, 0.98 % ff_hot, met.
        The measurement refuses a run whose HD2 does not halve at half amplitude.
    * - DR-2
      - Excess phase of the loop nodes D2, E2 and ZIN makes the inductor lag and raises Q and H0
@@ -49,16 +54,23 @@ Table
        the lead and the lag both scale as 1/I0 against f0.
      - ``tb_cccii`` (run B): the lags of D and E at each code's f0 are 1.5 to 2.3 and 1.5 to
        2.9 degrees. ``tb_buffer`` (run B): the lag of the current into NC is 2.9 to 4.2 degrees.
-       Rows ``q`` and ``h0`` (8 codes, 30 samples, 3 corners): Q 2.10 to 2.80, H0 0.43 to 0.56,
-       met.
+       Rows ``q`` and ``h0`` (8 codes, 30 samples, 3 corners): Q 2.21 to 2.92, H0 0.426 to
+       0.548, met.
    * - DR-3
      - H0 under mismatch: the NC sink, the X sinks and c/c' set H0 = (c/c') I3/(Is1 + Is2), and
        the plan had understated their spread.
      - high
      - Every sink of the core (the X sinks, the NC sink, the lead zero's feed and the cascode
-       bias) is a count of one 2/16 um unit and copies one diode on IB1. The layout draws the 20
-       units as one point-symmetric group, and c with c' as an interdigitated group.
-     - Row ``h0``, 30 samples at each corner: 0.432 to 0.564 against 0.4 to 0.6, met.
+       bias) is a count of one 2/16 um unit and copies one diode on IB1. The layout draws the
+       units as one common-centroid group of three rows of seven (the NC sink's 5 and the lead
+       zero's 3 about the centre, a dummy at the centre and at each row's ends), c with c' and
+       the loop mirrors a and b as interdigitated groups, and the schematics carry the finger
+       split that the layout draws. With the bias and the input stage drawn, H0 came within
+       0.4 % of its upper limit; the output gain's 0.93:1 mirror re-centred it (design failure
+       notes, "H0 came within 0.4 % of its upper limit").
+     - Row ``h0``, 30 samples at each corner: 0.426 to 0.548 against 0.4 to 0.6, met (run S;
+       0.469 to 0.598 before the re-centring, ``signoff run signoff/unaband.toml`` at commit
+       7799332).
    * - DR-4
      - The follower's gate-to-source gain beta is about 0.82, not 1, so L = RX1 RX2 C1/beta and a
        model without beta misses f0 by about 9 %.
@@ -66,8 +78,8 @@ Table
      - c' = 1.31 (about 1/beta with the sinks' Early offset) and I3 = 1.25 I0 restore L. The
        model of the next issue carries beta.
      - ``tb_cccii`` (run B): beta 0.822 at tt, 0.811 to 0.813 at ss_cold, 0.828 to 0.829 at
-       ff_hot. ``tb_buffer`` (run B): c' 1.293 to 1.296. Row ``model_f0`` is pending with the
-       model.
+       ff_hot. ``tb_buffer`` (run B): c' 1.275 to 1.284. The model carries beta: row
+       ``model_f0``, 1.36 / 1.67 / 1.39 %, met.
    * - DR-5
      - A bench could pass a broken circuit: one dead code among eight, a start-up device that
        never releases, THD from numerical noise.
@@ -83,8 +95,8 @@ Table
      - high
      - The loop mirrors got matching area, and their lag is cancelled by the lead zero rather
        than by a conductance at IN.
-     - Row ``f0_tune3_mismatch`` (30 samples, 3 corners): 167.3 to 329.8 kHz. Row
-       ``q_cold_100`` (100 samples, ss_cold): Q 2.10 to 2.54. Both met.
+     - Row ``f0_tune3_mismatch`` (30 samples, 3 corners): 177.4 to 337.7 kHz. Row
+       ``q_cold_100`` (100 samples, ss_cold): Q 2.10 to 2.67. Both met.
    * - Second review, case 2
      - The fixture left out the transducer: with a piezo's 1 nF straight on IN, f0 at TUNE=3 fell
        to 55.6 kHz.
@@ -93,16 +105,16 @@ Table
        transducer): C0 = 47 pF nominal with 100 MOhm at PIN, 1 nF as robustness rows. UNABAND has
        an isolating input stage as a fifth block, and every bench drives PIN through the
        transducer.
-     - Row ``f0_tune3_transducer`` (C0 = 1 nF, tt): 238.9 kHz, met. Every system bench includes
+     - Row ``f0_tune3_transducer`` (C0 = 1 nF, tt): 238.6 kHz, met. Every system bench includes
        the fixture with C0 = {c0}.
    * - DR-6
      - The output gain 1/r drawn from ZIN would add 0.03 to 0.05 rad of loop lag, moving Q and H0
        by 7 to 15 %.
      - high
      - The gain is taken outside the loop: the c branch drives an nfet diode, and mirrors of
-       1.005 and 3 bring the output back to H0 = 1/2. ZIN's load is the first cut's.
-     - Rows ``q`` and ``h0`` as under DR-2. ``tb_buffer`` (run B): the output gain is 3.11 to
-       3.29 and lags 9 to 15 degrees at f0, outside the loop. The lag of the current into NC is
+       0.93 and 3 bring the output back to H0 = 1/2. ZIN's load is the first cut's.
+     - Rows ``q`` and ``h0`` as under DR-2. ``tb_buffer`` (run B): the output gain is 2.83 to
+       2.95 and lags 10 to 15 degrees at f0, outside the loop. The lag of the current into NC is
        2.9 to 4.2 degrees, as with the first cut's buffer.
    * - DR-7
      - A cancelled standing current from the input stage leaves a DC error of several percent of
@@ -110,8 +122,10 @@ Table
      - high
      - The stage is biased in proportion to I0, and its copy (a third of its output diode, on
        the output branch, 8/16 um units) is half of conveyor 2's X sink. No current is cancelled.
-     - Row ``input_copy`` (``tb_input``, 30 samples, 3 corners): the copy is 0.462 to 0.503 of
-       I0, design 0.5, met. Rows ``h0``, ``q``, ``f0_tune3_mismatch`` and ``q_cold_100`` as above.
+     - Row ``input_copy`` (``tb_input`` on the extracted stage and bias, 30 samples, 3
+       corners): the copy is 0.464 to 0.522 of I0, design 0.5, met. The copy is drawn 4 %
+       wider than the diode's unit to centre its DC (design failure notes, "The copy's DC
+       missed its row once the bench ran on the bias"). Rows ``h0``, ``q``, ``f0_tune3_mismatch`` and ``q_cold_100`` as above.
    * - DR-8
      - Charging C0 at power-up (0.4 nC at 1 nF) keeps the filter off its operating point past
        110 us, and a bench that watches only the bias passes.
@@ -119,22 +133,22 @@ Table
      - A precharge kicker sources tens of microamperes into the common gate's drain while the
        fold carries nothing, and the stage's own loop lands PIN. A second kicker in the bias
        starts the TUNE mirror node from below.
-     - Rows ``startup`` (47 pF), ``startup_1n`` and ``startup_2n``, every corner: worst 0.0045 %,
-       0.065 % and 0.74 % at 110 us, met. The bench watches IB1, IBF, IBS, the copy and Id1.
+     - Rows ``startup`` (47 pF), ``startup_1n`` and ``startup_2n``, every corner: worst 0.008 %,
+       0.20 % and 0.78 % at 110 us, met. The bench watches IB1, IBF, IBS, the copy and Id1.
    * - DR-9
      - The stage's resonance with C0 lifts H0 at the top codes.
      - medium
      - The stage's bias follows I0, so its resonance stays at the same multiple of f0 at every
        code. The booster's output conductance damps it. No phase goal is set, since f0, Q and H0
        are read from the magnitude.
-     - Row ``input_flat`` (C0 = 47 pF, every code): the transfer stays within 1.5 to 4.6 % of its
-       value at f0 over f0/2 to 2 f0, met. Row ``input_step``: overshoot 4.5 % at most with 47 pF
-       and 1 nF, met.
+     - Row ``input_flat`` (C0 = 47 pF, every code, over each run's own f0): the transfer stays
+       within 1.5 to 4.35 % of its value at f0 over f0/2 to 2 f0, met. Row ``input_step``:
+       overshoot 10.4 % at most with 47 pF and 1 nF, met (the stage re-centred under DR-13).
    * - DR-10
      - Scaling I0 and C alone meets THD only at 28 to 35 uA.
      - low
      - No fix needed: the path was dropped before any circuit, and attempt 1 met THD.
-     - Row ``idd`` (TUNE=7, 1.8 V, 27 C): 18.7 uA tt, 16.6 uA ss_cold, 21.8 uA ff_hot, met.
+     - Row ``idd`` (TUNE=7, 1.8 V, 27 C): 19.7 uA tt, 17.5 uA ss_cold, 22.9 uA ff_hot, met.
    * - DR-11
      - A 1 nF transducer turns the stage's voltage noise into tens of nA, more than the test
        signal.
@@ -142,12 +156,57 @@ Table
      - The nominal transducer is micromachined (47 pF); a bulk piezo's 1 nF is a robustness
        case whose noise is recorded, not promised.
      - Run N, output noise over f0/2 to 2 f0 at TUNE=3 (table below). The stretch row ``noise``
-       misses (3.8 to 7.8 nA against 2 nA) and stays on the pending list.
+       misses (3.25 to 6.60 nA against 2 nA) and stays on the pending list. At 1 nF the noise
+       is now 5.7 to 10.6 nA, after the input stage of DR-14.
+   * - DR-12
+     - The bias's circuit faults, made in the schematic alone, can't be caught once the bias is
+       drawn: the extraction no longer matches the schematic, or simulates unchanged.
+     - high
+     - Each circuit fault of a drawn block is one slip made in the schematic and the layout script
+       alike, with ``build = "make layout"``; the bias's arrays are drawn from the schematic's
+       unit counts. The bias's kicker fault and its TUNE2 fault were remade so.
+     - Run S's fault table, every leaf drawn: ``bias_kicker_gate_on_vc`` caught by ``startup``
+       (100 %), ``bias_tune2_nine_units`` caught by ``model_f0`` (19.0 to 19.5 %),
+       ``tune_bit_order`` caught by ``logic_bench`` (7 failed checks). Run L: the kicker fault
+       caught by ``bias_startup`` (100 %), the input stage's layout fault
+       ``input_copy_drain_on_nd`` and the core's ``c2_unit_without_via3`` caught by LVS. Five
+       faults, all caught.
+   * - DR-13
+     - The drawn input stage's node B (the booster's drain, the common gate's gate) sets its
+       resonance with C0, and its wiring can push ``input_flat`` over its limit.
+     - medium
+     - B's capacitance budgeted from the extraction: 19.5 fF on the schematic against 42.7 fF
+       extracted (a scratch AC run at tt, TUNE=3's currents), so the schematic runs carry an
+       ideal 20 fF on B for the wiring. The stage re-centred on it: the booster at L = 0.3 um for
+       damping, the output diode at 8/16 um units, the load XPB made of 16 of XPD's units
+       (matched area). Design failure notes, "B's wiring doubled its capacitance".
+     - ``signoff/input.toml`` (run L), the stage extracted, 30 samples at every corner:
+       ``input_flat`` 4.45 % at worst (ff_hot, sample 18) against 5 %, ``input_step`` 10.9 %
+       against 20 %, met. Run S on every leaf extracted: 4.35 % and 10.4 %.
+   * - DR-14
+     - Part of the output noise, the input stage's voltage noise across C0, doesn't scale with r
+       and was 2.18 / 1.40 / 3.25 nA at 47 pF.
+     - medium
+     - The booster on 2 I0 (16 of XPD's units) with its load's gate behind a low-pass, within
+       the supply headroom (idd at ff_hot 22.9 uA against 25). Each attempt is in the design
+       failure notes with its figure.
+     - Run N: sqrt(N(47 pF)² − N(2 pF)²) = 0.62 / 0.39 / 0.98 nA. The noise split (make
+       noise-split) puts the input stage sixth of seven groups. ``input_step``,
+       ``input_flat``, ``input_copy`` and the start-up rows held, as above.
+   * - DR-15
+     - The noise–THD argument used anchors from another netlist.
+     - low
+     - Redone from one commit (a96ddc8) in the project's noise notes: N(2 pF)·THD is 6.17 /
+       5.94 / 6.37 nA·%, and even with each corner's own THD margin and supply margin spent on
+       r and I0 the noise stays at 2.8 / 2.5 / 3.2 nA. The conclusion stands at every corner:
+       the single-ended core can't reach the stretch row; a balanced core is the next step.
+     - Run S (``thd``, ``idd``), run N and the noise split, all at commit a96ddc8. The stretch
+       row stays on the pending list with 6.60 nA.
 
 Output noise against the transducer's C0
 ----------------------------------------
 
-Run N, nA rms over f0/2 to 2 f0 at TUNE=3.
+Run N, nA rms over f0/2 to 2 f0 at TUNE=3, every leaf extracted.
 
 .. list-table::
    :header-rows: 1
@@ -157,17 +216,17 @@ Run N, nA rms over f0/2 to 2 f0 at TUNE=3.
      - ss_cold
      - ff_hot
    * - 2 pF
-     - 5.15
-     - 3.55
-     - 7.13
+     - 4.70
+     - 3.23
+     - 6.53
    * - 47 pF
-     - 5.59
-     - 3.82
-     - 7.83
+     - 4.74
+     - 3.25
+     - 6.60
    * - 1 nF
-     - 23.8
-     - 15.0
-     - 31.8
+     - 8.03
+     - 5.71
+     - 10.59
 
 The crossings of the corners that the ranges allow are in the project's corner crossings notes.
 

@@ -47,9 +47,9 @@ ROWS = (
      EXTRACTED, 2),
     ("input_step", "c0=47p", "Input stage step overshoot", "C0 = 47 pF, every code", EXTRACTED, 2),
     ("input_step", "c0=1n", "Input stage step overshoot", "C0 = 1 nF", EXTRACTED, 2),
-    ("input_flat", "c0=47p", "Input stage transfer flatness", "f0/2 to 2 f0, every code",
+    ("input_flat", "c0=47p steptest=0", "Input stage transfer flatness", "f0/2 to 2 f0, every code",
      EXTRACTED, 2),
-    ("input_copy", "c0=47p", "Input stage DC copy over I0", "TUNE=0, 30 samples", EXTRACTED, 3),
+    ("input_copy", "band=0 c0=47p steptest=0", "Input stage DC copy over I0", "TUNE=0, 30 samples", EXTRACTED, 3),
     ("bias_startup", "", "Bias alone, error 100 us after power-up", "", EXTRACTED, 2),
     ("model_f0", "", "Model f0 against the transistors", "worst code", MODEL, 3),
     ("f0_drift", "", "f0 drift, -40 to 85 C", "worst code, tt", MODEL, 3),
@@ -236,7 +236,7 @@ metal-4 rails the full height of the macro).
 | VSS | right, rail | supply | ground |
 | VMID | left | input | mid-rail reference, VDD/2, from the platform |
 | PIN | left | input | transducer current; held at about 0.45 to 0.64 V with no DC drawn |
-| OUT | right | output | standing current of about 3.2·I0 plus the signal, into an nfet diode (W/L = 10/4) |
+| OUT | right | output | standing current of about 3·I0 plus the signal, into an nfet diode (W/L = 10/4) |
 | TUNE0, TUNE1, TUNE2 | bottom | input | TUNE code, logic levels (0 or VDD), from the TUNE register |
 
 ## Operating conditions
@@ -250,8 +250,7 @@ metal-4 rails the full height of the macro).
 
 The nominal transducer is a micromachined one with C0 = 47 pF. A bulk piezo with C0 = 1 nF keeps
 f0 in its window, is stable and starts, but the input stage's voltage noise across C0 raises the
-output noise several times (see the README's Results section for the noise at 2 pF, 47 pF and
-1 nF).
+output noise (the project's noise notes give it at 2 pF, 47 pF and 1 nF, with their run).
 
 ## TUNE register
 
@@ -349,7 +348,8 @@ fundamental at that amplitude over the noise.
 
 {dynamic}
 
-Figures and the two curves above from {dynamic_run}.
+Figures and the THD curve from {dynamic_run}; the noise spectrum from 'signoff sim
+signoff/unaband.toml noise --corner tt --at tune=3' of the same `make curves`.
 
 ## Layout
 

@@ -4,7 +4,7 @@ model's error budget; do not edit. -->
 # UNABAND datasheet
 
 UNABAND is a tunable current-mode bandpass filter for the receive channel of an ultrasonic level
-and flow sensor, on SKY130. Its centre frequency f0 is set from 111 to 417 kHz at
+and flow sensor, on SKY130. Its centre frequency f0 is set from 112 to 420 kHz at
 the typical corner by a 3-bit TUNE code, and its Q of about 2.5 by the capacitor ratio C2/C1 = 25. It runs from 1.62 to 1.98 V
 and -40 to 85 C on under 25 uA, with no trim. An isolating input stage takes the current of an
 ultrasonic transducer at PIN, and OUT sources the filtered current into the next stage's diode.
@@ -32,14 +32,17 @@ distortion by three. An output gain of 3, outside the inductor loop, restores H0
 
 ## Pins
 
-| pin | direction | description |
-|---|---|---|
-| VDD | supply | 1.62 to 1.98 V |
-| VSS | supply | ground |
-| VMID | input | mid-rail reference, VDD/2, from the platform |
-| PIN | input | transducer current; held at about 0.45 to 0.64 V with no DC drawn |
-| OUT | output | standing current of about 3.2·I0 plus the signal, into an nfet diode (W/L = 10/4) |
-| TUNE0, TUNE1, TUNE2 | input | TUNE code, logic levels (0 or VDD), from the TUNE register |
+The macro `unaband` is 264.0 um wide and 490.9 um high (0.130 mm²). Its pins lie on its edges, on metal 3 (VDD and VSS are
+metal-4 rails the full height of the macro).
+
+| pin | side | direction | description |
+|---|---|---|---|
+| VDD | left, rail | supply | 1.62 to 1.98 V |
+| VSS | right, rail | supply | ground |
+| VMID | left | input | mid-rail reference, VDD/2, from the platform |
+| PIN | left | input | transducer current; held at about 0.45 to 0.64 V with no DC drawn |
+| OUT | right | output | standing current of about 3·I0 plus the signal, into an nfet diode (W/L = 10/4) |
+| TUNE0, TUNE1, TUNE2 | bottom | input | TUNE code, logic levels (0 or VDD), from the TUNE register |
 
 ## Operating conditions
 
@@ -52,8 +55,7 @@ distortion by three. An output gain of 3, outside the inductor loop, restores H0
 
 The nominal transducer is a micromachined one with C0 = 47 pF. A bulk piezo with C0 = 1 nF keeps
 f0 in its window, is stable and starts, but the input stage's voltage noise across C0 raises the
-output noise several times (see the README's Results section for the noise at 2 pF, 47 pF and
-1 nF).
+output noise (the project's noise notes give it at 2 pF, 47 pF and 1 nF, with their run).
 
 ## TUNE register
 
@@ -75,51 +77,53 @@ core, and the Verilog-A model fitted at the same corner):
 
 | TUNE | I0 over I0(0) | f0 ss_cold (kHz) | f0 tt (kHz) | f0 ff_hot (kHz) | model f0 tt (kHz) |
 |---|---|---|---|---|---|
-| 0 | 1.000 | 85.4 | 111.1 | 145.1 | 112.2 |
-| 1 | 1.429 | 119.8 | 156.2 | 203.8 | 158.9 |
-| 2 | 1.857 | 153.6 | 200.5 | 261.8 | 204.7 |
-| 3 | 2.286 | 186.9 | 244.5 | 319.2 | 249.7 |
-| 4 | 2.714 | 219.8 | 288.0 | 376.3 | 293.8 |
-| 5 | 3.143 | 252.4 | 331.3 | 433.0 | 337.2 |
-| 6 | 3.571 | 284.7 | 374.3 | 489.4 | 379.9 |
-| 7 | 4.000 | 316.7 | 417.2 | 545.6 | 421.8 |
+| 0 | 1.000 | 86.1 | 112.1 | 146.4 | 112.3 |
+| 1 | 1.429 | 120.7 | 157.5 | 205.7 | 159.0 |
+| 2 | 1.857 | 154.8 | 202.2 | 264.2 | 204.8 |
+| 3 | 2.286 | 188.3 | 246.5 | 322.1 | 249.8 |
+| 4 | 2.714 | 221.4 | 290.4 | 379.6 | 294.1 |
+| 5 | 3.143 | 254.2 | 334.0 | 436.8 | 337.5 |
+| 6 | 3.571 | 286.8 | 377.4 | 493.7 | 380.2 |
+| 7 | 4.000 | 319.1 | 420.5 | 550.3 | 422.2 |
 
-Figures from signoff run signoff/unaband.toml of 2026-12-24 at commit b55061b, verdict PASS.
+Figures from signoff run signoff/unaband.toml and signoff/macro.toml of 2026-12-24 at commit a96ddc8, verdicts PASS and PASS.
 
 ## Electrical characteristics
 
-Figures come from signoff run signoff/unaband.toml of 2026-12-24 at commit b55061b, verdict PASS. Typical is the tt corner (1.8 V, 27 C, nominal R and C). Min and
+Figures come from signoff run signoff/unaband.toml and signoff/macro.toml of 2026-12-24 at commit a96ddc8, verdicts PASS and PASS. Typical is the tt corner (1.8 V, 27 C, nominal R and C). Min and
 max span tt, ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C),
-and every mismatch sample where the conditions name samples. Source E is the whole filter's
-transistors with the core extracted from its layout and the input stage and bias as schematics,
-S is a schematic block bench, and M is the Verilog-A model fitted at the corner.
+and every mismatch sample where the conditions name samples. Source E is the transistors with
+every block extracted from its layout (the whole macro, extracted flat, for its own row), S is a
+schematic, and M is the Verilog-A model fitted at the corner.
 
 | parameter | conditions | min | typ | max | unit | limit | source | result |
 |---|---|---|---|---|---|---|---|---|
-| Centre frequency f0 | TUNE=3 | 186.9 | 244.5 | 319.2 | kHz | 140 to 360 (row `f0_tune3`) | E | met |
-| Centre frequency f0, with mismatch | TUNE=3, 30 samples | 167.3 | 244.3 | 329.8 | kHz | 140 to 360 (row `f0_tune3_mismatch`) | E | met |
-| Centre frequency f0, bulk piezo | TUNE=3, C0 = 1 nF, tt | 238.9 | 238.9 | 238.9 | kHz | 140 to 360 (row `f0_tune3_transducer`) | E | met |
+| Centre frequency f0 | TUNE=3 | 188.3 | 246.5 | 322.1 | kHz | 140 to 360 (row `f0_tune3`) | E | met |
+| Centre frequency f0, with mismatch | TUNE=3, 30 samples | 177.4 | 246.1 | 337.7 | kHz | 140 to 360 (row `f0_tune3_mismatch`) | E | met |
+| Centre frequency f0, whole macro | TUNE=3, macro extracted flat | 188.3 | 246.4 | 322 | kHz | 140 to 360 (row `macro_f0_tune3`) | E | met |
+| Centre frequency f0, bulk piezo | TUNE=3, C0 = 1 nF, tt | 238.6 | 238.6 | 238.6 | kHz | 140 to 360 (row `f0_tune3_transducer`) | E | met |
 | Tuning span f0(7)/f0(0) |  | 3.71 | 3.75 | 3.76 |  | at least 3.3 (row `tune_ratio`) | E | met |
-| Quality factor Q | every code, 30 samples | 2.1 | 2.51 | 2.79 |  | 1.8 to 3.2 (row `q`) | E | met |
-| Quality factor Q, cold | every code, 100 samples, ss_cold | 2.1 |  | 2.54 |  | 1.8 to 3.2 (row `q_cold_100`) | E | met |
-| Mid-band current gain H0 | every code, 30 samples | 0.432 | 0.515 | 0.564 |  | 0.4 to 0.6 (row `h0`) | E | met |
-| THD | 20 nA peak at f0, TUNE=0 | 0.944 | 1.26 | 1.76 | % | at most 2 (row `thd`) | E | met |
-| Supply current | 1.8 V, 27 C, TUNE=7 | 16.6 | 18.7 | 21.8 | uA | at most 25 (row `idd`) | E | met |
-| Output noise, f0/2 to 2 f0 | TUNE=3, C0 = 47 pF | 3.82 | 5.59 | 7.83 | nA | at most 2 (stretch `noise`) | E | missed |
-| Bias error 100 us after power-up | 10 us supply ramp | 1.3e-05 | 2.1e-04 | 4.5e-03 | % | at most 5 (row `startup`) | E | met |
-| Bias error 100 us after power-up | C0 = 1 nF | 1.6e-05 | 5.5e-04 | 6.5e-02 | % | at most 5 (row `startup_1n`) | E | met |
-| Bias error 100 us after power-up | C0 = 2 nF | 3.9e-05 | 2.0e-03 | 0.74 | % | at most 5 (row `startup_2n`) | E | met |
+| Quality factor Q | every code, 30 samples | 2.21 | 2.53 | 2.92 |  | 1.8 to 3.2 (row `q`) | E | met |
+| Quality factor Q, cold | every code, 100 samples, ss_cold | 2.1 |  | 2.67 |  | 1.8 to 3.2 (row `q_cold_100`) | E | met |
+| Mid-band current gain H0 | every code, 30 samples | 0.426 | 0.478 | 0.548 |  | 0.4 to 0.6 (row `h0`) | E | met |
+| THD | 20 nA peak at f0, TUNE=0 | 0.976 | 1.31 | 1.84 | % | at most 2 (row `thd`) | E | met |
+| Supply current | 1.8 V, 27 C, TUNE=7 | 17.5 | 19.7 | 22.9 | uA | at most 25 (row `idd`) | E | met |
+| Output noise, f0/2 to 2 f0 | TUNE=3, C0 = 47 pF | 3.25 | 4.74 | 6.6 | nA | at most 2 (stretch `noise`) | E | missed |
+| Bias error 100 us after power-up | 10 us supply ramp | 2.2e-03 | 2.2e-03 | 8.0e-03 | % | at most 5 (row `startup`) | E | met |
+| Bias error 100 us after power-up | C0 = 1 nF | 3.1e-02 | 3.1e-02 | 0.2 | % | at most 5 (row `startup_1n`) | E | met |
+| Bias error 100 us after power-up | C0 = 2 nF | 4.9e-02 | 0.19 | 0.78 | % | at most 5 (row `startup_2n`) | E | met |
 | Bias error 100 us after a TUNE load | loads 0, 7, 3 from the RTL | 0 | 0 | 5.5e-05 | % | at most 5 (row `retune`) | E | met |
-| Input stage step overshoot | C0 = 47 pF, every code | 0 | 2.4 | 4.5 | % | at most 20 (row `input_step`) | S | met |
-| Input stage step overshoot | C0 = 1 nF | 0 | 0 | 0 | % | at most 20 (row `input_step`) | S | met |
-| Input stage transfer flatness | f0/2 to 2 f0, every code | 1.5 | 2.9 | 4.6 | % | at most 5 (row `input_flat`) | S | met |
-| Input stage DC copy over I0 | TUNE=0, 30 samples | 0.462 | 0.487 | 0.503 |  | 0.45 to 0.55 (row `input_copy`) | S | met |
-| Bias alone, error 100 us after power-up |  | 8.7e-08 | 3.5e-06 | 1.7e-04 | % | at most 5 (row `bias_startup`) | S | met |
-| Model f0 against the transistors | worst code | 2.05 | 2.12 | 2.73 | % | at most 5 (row `model_f0`) | M | met |
-| f0 drift, -40 to 85 C | worst code, tt | 6.34 | 6.34 | 6.34 | % | at most 10 (stretch `f0_drift`) | M | met |
+| Input stage step overshoot | C0 = 47 pF, every code | 2.8 | 7.3 | 10 | % | at most 20 (row `input_step`) | E | met |
+| Input stage step overshoot | C0 = 1 nF | 0.47 | 0.64 | 1.1 | % | at most 20 (row `input_step`) | E | met |
+| Input stage transfer flatness | f0/2 to 2 f0, every code | 1.5 | 2.4 | 4.3 | % | at most 5 (row `input_flat`) | E | met |
+| Input stage DC copy over I0 | TUNE=0, 30 samples | 0.464 | 0.501 | 0.522 |  | 0.45 to 0.55 (row `input_copy`) | E | met |
+| Bias alone, error 100 us after power-up |  | 3.2e-06 | 6.2e-06 | 1.2e-04 | % | at most 5 (row `bias_startup`) | E | met |
+| Model f0 against the transistors | worst code | 1.36 | 1.36 | 1.67 | % | at most 5 (row `model_f0`) | M | met |
+| f0 drift, -40 to 85 C | worst code, tt | 6.29 | 6.29 | 6.29 | % | at most 10 (stretch `f0_drift`) | M | met |
 
-The output noise is a stretch row and is missed. It rises by 1/r behind the input stage, as the
-plan estimated, and is printed by every sign-off run without gating it.
+The output noise is a stretch row and is missed. It is printed by every sign-off run without
+gating it. The project's noise notes split it by device and explain why the single-ended core
+can't reach 2 nA at the distortion that the THD row allows.
 
 The TUNE logic is judged once, with no process corner:
 
@@ -136,34 +140,34 @@ The budget comes from the Verilog-A model, fitted on the schematics at 27 C (mak
 source moves one group of fitted parameters from its typical value to its corner's, and the
 table gives the change at the codes' best and worst. Temperature is the typical sweep over -40 to
 85 C, and mismatch is three times the largest sigma over mean of f0 at TUNE=3 in the sign-off's
-mismatch row (3.11 % at ss_cold).
+mismatch row (3.51 % at ss_cold).
 
 | source | f0 (%) | Q (%) | H0 (%) |
 |---|---|---|---|
 | resistor, high R | -12.3 to -11.6 | +0.00 | +0.00 |
-| resistor, low R | +16.2 to +17.5 | +0.00 | +0.00 |
+| resistor, low R | +16.3 to +17.5 | +0.00 | +0.00 |
 | capacitor, high C | -11.0 | +0.00 | +0.00 |
 | capacitor, low C | +13.3 | +0.00 | +0.00 |
 | bias n_s/n_b, slow devices | +1.4 to +1.5 | +0.00 | +0.00 |
 | bias n_s/n_b, fast devices | -1.5 to -1.4 | +0.00 | +0.00 |
-| follower k, slow devices | -0.03 to +0.01 | +0.00 | +0.00 |
-| follower k, fast devices | -0.01 to +0.03 | +0.00 | +0.00 |
-| beta, gzx, c' and sinks, slow devices | -0.2 | -0.06 | +0.06 |
-| beta, gzx, c' and sinks, fast devices | +0.2 | +0.05 | -0.06 |
+| follower k, slow devices | -0.04 to -0.00 | +0.00 | +0.00 |
+| follower k, fast devices | +0.00 to +0.04 | +0.00 | +0.00 |
+| beta, gzx, c' and sinks, slow devices | -0.2 | -0.03 | -0.05 |
+| beta, gzx, c' and sinks, fast devices | +0.2 | +0.03 | +0.05 |
 | temperature, -40 to 85 C | -4.9 to +6.3 | +0.00 | +0.00 |
-| mismatch, 3 sigma at TUNE=3 | -9.3 to +9.3 | in the rows q and h0 | in the rows q and h0 |
+| mismatch, 3 sigma at TUNE=3 | -10.5 to +10.5 | in the rows q and h0 | in the rows q and h0 |
 
 | corner | f0 at TUNE=0 (kHz) | f0 at TUNE=7 (kHz) | Q | H0 | f0 drift (%) |
 |---|---|---|---|---|---|
-| tt | 110.8 to 121.5 | 413 to 461.8 | 2.573 to 2.573 | 0.5005 to 0.505 | 6.337 |
-| ss_cold | 80.83 to 88.34 | 297.9 to 333.1 | 2.545 to 2.545 | 0.4935 to 0.498 | 6.342 |
-| ff_hot | 151.9 to 167.2 | 565.1 to 634.6 | 2.59 to 2.59 | 0.5028 to 0.5096 | 6.594 |
+| tt | 110.7 to 121.2 | 412.4 to 460.9 | 2.557 to 2.557 | 0.4746 to 0.479 | 6.296 |
+| ss_cold | 80.42 to 87.85 | 296.5 to 331.4 | 2.525 to 2.525 | 0.4722 to 0.4732 | 6.312 |
+| ff_hot | 151.8 to 167 | 564.9 to 633.9 | 2.576 to 2.576 | 0.4743 to 0.4822 | 6.548 |
 
-Figures from model/budget.py (make budget) on 2026-12-24 at commit b55061b, the Verilog-A model fitted on the schematics.
+Figures from model/budget.py (make budget) on 2026-12-24 at commit a96ddc8, the Verilog-A model fitted on the schematics.
 
 The resistor and capacitor corners dominate. At ss_cold both are high, and their shifts add to
--23 %, close to where the transistors put f0 at TUNE=3 (186.9 kHz against
-244.5 kHz at tt, -24 %).
+-23 %, close to where the transistors put f0 at TUNE=3 (188.3 kHz against
+246.5 kHz at tt, -24 %).
 The devices' own corners move f0 by under 2 %, and Q and H0 barely move, since they follow
 capacitor and mirror ratios. No trim is needed, because the 140 to 360 kHz window holds these
 shifts and the mismatch together.
@@ -173,7 +177,7 @@ shifts and the mismatch together.
 ![AC response at the 8 codes](plots/ac_codes.png)
 
 Current gain at the 8 codes at tt, transistors with the extracted core (solid) and the model
-(dashed), from the model bench of signoff run signoff/unaband.toml of 2026-12-24 at commit b55061b, verdict PASS. Above about 1 MHz the transistors roll off
+(dashed), from the model bench of signoff run signoff/unaband.toml and signoff/macro.toml of 2026-12-24 at commit a96ddc8, verdicts PASS and PASS. Above about 1 MHz the transistors roll off
 faster, through poles that the model leaves out.
 
 ![f0 over temperature](plots/f0_temperature.png)
@@ -183,7 +187,38 @@ same run. From -40 to 85 C, f0 moves from +6.3 % to -4.9 % of its value at 27 C
 in the budget. It falls because I0/VT does: the bias's I0 grows more slowly than VT, which the
 fit's temperature coefficient takes from the bias bench at -40 and 85 C.
 
-![Core layout](../layout/unaband_core.png)
+![THD against input amplitude](plots/thd_amplitude.png)
 
-The drawn core (`make layout`): both conveyors, the buffer, the output gain and the
-common-centroid array of C1 and C2 with its dummy ring.
+THD of the output current against the input amplitude at f0, TUNE=0, tt, on the extracted
+blocks. THD is almost all HD2 and grows in proportion to the amplitude.
+
+![Output noise spectrum](plots/noise_spectrum.png)
+
+Output noise current density at TUNE=3, tt, with C0 = 47 pF, on the extracted blocks. The
+shaded band is f0/2 to 2 f0, over which the noise row integrates.
+
+## Dynamic range
+
+The input amplitude at which the THD reaches 1 % and 2 % at TUNE=0, set against the output
+noise integrated over f0/2 to 2 f0 at the same code. The dynamic range is the output's rms
+fundamental at that amplitude over the noise.
+
+| figure | value | unit |
+|---|---|---|
+| amplitude at 1 % THD | 15.23 | nA peak |
+| dynamic range at 1 % THD | 7.36 | dB |
+| amplitude at 2 % THD | 30.49 | nA peak |
+| dynamic range at 2 % THD | 13.4 | dB |
+| output noise over f0/2 to 2 f0 at TUNE=0 | 2.19 | nA rms |
+
+Figures and the THD curve from 'signoff sim signoff/unaband.toml thd_sweep --corner tt --at tune=0' at commit a96ddc8, tt (1.8 V, 27 C), the project's netlists as configured; the noise spectrum from 'signoff sim
+signoff/unaband.toml noise --corner tt --at tune=3' of the same `make curves`.
+
+## Layout
+
+![Macro layout](../layout/unaband.png) ![Core layout](../layout/unaband_core.png)
+
+The macro (left, `make layout`) places the input stage and the bias in a strip under the core,
+with one wiring channel between them and the VDD and VSS rails along the long edges. The core
+(right) holds both conveyors, the buffer, the output gain and the common-centroid array of C1 and
+C2 with its dummy ring.

@@ -176,6 +176,9 @@ runs were plain ngspice decks with ideal I0 sources, in a scratch folder that is
   row of `signoff run signoff/unaband.toml --only spec`, with the stage extracted. With 1 nF the
   noise now reads 8.7 / 6.2 / 11.5 nA. The stretch row itself still misses: what is left is
   the core's, the output chain's and the bias's noise, which the input stage cannot remove.
+  With every leaf extracted and the output gain re-centred (the note on H0 below), the row reads
+  4.74 / 3.25 / 6.60 nA at commit a96ddc8 (`signoff run signoff/unaband.toml`); the project's
+  noise notes give the split and the bound.
 
 ### Twelve large load units on B held the precharge past 100 us
 - Failed: attempt 1 above: `startup` with 2 nF at ss_cold read 68 % and with 1 nF 3.0 %.
@@ -237,6 +240,16 @@ runs were plain ngspice decks with ideal I0 sources, in a scratch folder that is
 - Fix: the copy XNC 8.32 um wide, 4 % wider than the diode's unit and in the same width bin,
   drawn so. It now reads 0.485 / 0.504 / 0.514 I0 with no mismatch (`signoff sim
   signoff/unaband.toml tb_input --at c0=47p --at steptest=0 --samples 0`).
+
+### H0 came within 0.4 % of its upper limit with every leaf extracted
+- Failed: not a miss, a loss of margin. With the input stage and the bias drawn and the copy
+  widened, row `h0` read 0.469 to 0.598 against 0.4 to 0.6, at worst at ff_hot, sample 22
+  (`signoff run signoff/unaband.toml` at commit 7799332).
+- Cause: the copy XNC sets r as well as its DC, so 4 % more width gave 4 % more H0; the drawn
+  input stage and bias moved it a few percent more.
+- Fix: the output gain's XNO2 3.72 um wide (0.93:1 against XNO, was 1.005:1), in the same width
+  bin, which scales H0 by 0.925 and leaves Q, f0 and THD alone, since the output gain sits outside
+  the inductor loop.
 
 ### The flatness over each run's own f0 read higher at ff_hot
 - Failed: not a miss, a loss of margin. With the core behind the stage on ideal I0, `input_flat`
