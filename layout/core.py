@@ -1,26 +1,15 @@
 """Drawn core of UNABAND: writes build/layout/unaband_core.gds and layout/unaband_core.png."""
 
 import os
-import struct
-import zlib
 from collections import defaultdict
 
 import klayout.db as db
-import klayout.lay as lay
+
+from kit import LAYERS, check_grid, cut_array, cut_at, grid, picture
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 GDS = os.path.join(HERE, "..", "build", "layout", "unaband_core.gds")
 PNG = os.path.join(HERE, "unaband_core.png")
-LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
-
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44),
-    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-    "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20), "capm": (89, 44),
-}
-CUTS = {"licon": (170, 170), "mcon": (170, 190), "via1": (150, 170), "via2": (200, 200),
-        "via3": (200, 200), "via4": (800, 800)}
 
 # All coordinates in nm, on the 5 nm grid.
 SD, OPEN = 330, 300            # contacted and bare source/drain lengths
@@ -33,29 +22,17 @@ shapes = defaultdict(db.Region)
 labels = []
 
 
-def grid(value):
-    return int(value) // 5 * 5
-
-
 def box(name, x0, y0, x1, y1):
     shapes[name].insert(db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
 
 def cuts(name, x0, y0, x1, y1):
-    """Cuts spread evenly over a box."""
-    size, space = CUTS[name]
-    nx, ny = max(1, (x1 - x0 + space) // (size + space)), max(1, (y1 - y0 + space) // (size + space))
-    ox = x0 + grid((x1 - x0 - nx * size - (nx - 1) * space) / 2)
-    oy = y0 + grid((y1 - y0 - ny * size - (ny - 1) * space) / 2)
-    for i in range(nx):
-        for j in range(ny):
-            x, y = ox + i * (size + space), oy + j * (size + space)
-            box(name, x, y, x + size, y + size)
+    for corners in cut_array(name, x0, y0, x1, y1):
+        box(name, *corners)
 
 
 def cut(name, x, y):
-    half = CUTS[name][0] // 2
-    box(name, x - half, y - half, x + half, y + half)
+    box(name, *cut_at(name, x, y))
 
 
 # devices
@@ -420,27 +397,11 @@ for name, region in shapes.items():
     cell.shapes(layout.layer(*LAYERS[name])).insert(region.merged())
 for spec, text, x, y in labels:
     cell.shapes(layout.layer(*spec)).insert(db.Text(text, x, y))
-off_grid = [name for name, region in shapes.items() for polygon in region.each() for point in polygon.each_point_hull()
-            if point.x % 5 or point.y % 5]
-if off_grid:
-    raise SystemExit(f"off the 5 nm grid: {sorted(set(off_grid))}")
+check_grid(shapes)
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
 
 # picture, marked as made here
-view = lay.LayoutView()
-view.load_layout(GDS, True)
-view.load_layer_props(LYP)
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.max_hier()
-view.zoom_fit()
-view.save_image(PNG, 700, 800)
-with open(PNG, "rb") as file:
-    png = file.read()
-text = b"Comment\0Made by layout/core.py from build/layout/unaband_core.gds"
-chunk = struct.pack(">I", len(text)) + b"tEXt" + text + struct.pack(">I", zlib.crc32(b"tEXt" + text))
-with open(PNG, "wb") as file:
-    file.write(png[:-12] + chunk + png[-12:])
+picture(GDS, PNG, 700, 800, "layout/core.py")
 bbox = cell.dbbox()
 print(f"unaband_core: {bbox.width():.2f} um x {bbox.height():.2f} um, {bbox.area():.0f} um2")

@@ -1,17 +1,15 @@
 """The UNABAND macro: writes build/layout/unaband.gds and layout/unaband.png from the drawn leaves."""
 
 import os
-import struct
-import zlib
 
 import klayout.db as db
-import klayout.lay as lay
+
+from kit import check_grid, picture
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 BUILD = os.path.join(HERE, "..", "build", "layout")
 GDS = os.path.join(BUILD, "unaband.gds")
 PNG = os.path.join(HERE, "unaband.png")
-LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 
 METAL = {1: (68, 20), 2: (69, 20), 3: (70, 20), 4: (71, 20)}
 LABEL = {1: (68, 5), 2: (69, 5), 3: (70, 5), 4: (71, 5)}
@@ -192,26 +190,10 @@ for level, text, x, y in pins:
 # output
 for spec, region in shapes.items():
     top.shapes(layout.layer(*spec)).insert(region.merged())
-off_grid = [spec for spec, region in shapes.items() for polygon in region.each() for point in polygon.each_point_hull()
-            if point.x % 5 or point.y % 5]
-if off_grid:
-    raise SystemExit(f"off the 5 nm grid: {sorted(set(off_grid))}")
+check_grid(shapes)
 layout.write(GDS)
 
 # picture, marked as made here
-view = lay.LayoutView()
-view.load_layout(GDS, True)
-view.load_layer_props(LYP)
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.max_hier()
-view.zoom_fit()
-view.save_image(PNG, 700, 1000)
-with open(PNG, "rb") as file:
-    png = file.read()
-text = b"Comment\0Made by layout/unaband.py from build/layout/unaband.gds"
-chunk = struct.pack(">I", len(text)) + b"tEXt" + text + struct.pack(">I", zlib.crc32(b"tEXt" + text))
-with open(PNG, "wb") as file:
-    file.write(png[:-12] + chunk + png[-12:])
+picture(GDS, PNG, 700, 1000, "layout/unaband.py")
 bbox = top.dbbox()
 print(f"unaband: {bbox.width():.2f} um x {bbox.height():.2f} um, {bbox.area():.0f} um2")

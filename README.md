@@ -147,7 +147,8 @@ and then runs `make test`.
 on the schematic netlists with the transducer and the input stage, and prints f0, Q, H0, THD,
 supply current and output noise, for example `make sim CORNER=ss TEMP=-40 VDD=1.62 TUNE=7`.
 `make layout` draws the three leaves and the macro into `build/layout/` (`unaband_core.gds`,
-`unaband_input.gds`, `unaband_bias.gds`, `unaband.gds`) and renews their pictures in `layout/`.
+`unaband_input.gds`, `unaband_bias.gds`, `unaband.gds`) and renews their pictures in `layout/`;
+the scripts share the kit's layers, the grid and the picture from `layout/kit.py`.
 `make signoff` runs the five sign-off configurations in turn. `make blocks` runs the block benches at tt, and `make crossings` the
 block and system benches at the corner crossings. `make test` runs the measurement tests, draws
 every layout, builds the TUNE register for Icarus and runs `make signoff`.
