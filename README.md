@@ -65,8 +65,8 @@ signal. The layouts are in `layout/unaband.png` and `layout/unaband_core.png`.
 Every bench drives PIN from the transducer's equivalent circuit: an ideal current source with no
 DC, in parallel with the clamped capacitance C0 and 100 MOhm. The nominal transducer is a
 micromachined one with C0 = 47 pF. Rows at 1 nF (and 2 nF for start-up) stand for a bulk piezo,
-which the filter serves in its f0 window, stably, and from a clean start, but with tens of nA of
-noise.
+which the filter serves in its f0 window, stably, and from a clean start, but with more noise:
+5.7 to 10.6 nA against 3.2 to 6.6 nA at 47 pF (the noise table under Results).
 
 ## Results
 
