@@ -32,7 +32,7 @@ XM1 IBS B PIN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4
 * fold and copy
 XM4 ND VSS IBS VDD sky130_fd_pr__pfet_01v8 w=5 l=1 m=4 mult=4 as=0.83 ad=0.83 ps=5.66 pd=5.66 ; fold, gate at VSS: IBS settles at its VSG, 1.0-1.2 V, above M1's and the bias pfet's headroom
 XND ND ND VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 m=3 mult=3 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; output diode, IBS - I0 = 1.5 I0 plus the signal; units of 128 um2 for the copy's match; the pole of their gates, near 3.5 f0 at tt, also filters the loop's ringing
-XNC INJ ND VSS VSS sky130_fd_pr__nfet_01v8 w=8.32 l=16 as=2.413 ad=2.413 ps=17.22 pd=17.22 ; copy r = 1/3 on the output branch: 0.5 I0 of conveyor 2's X sink, so no standing current is cancelled; 4 % wider than the diode's unit, since its drain at IN sits 0.2-0.3 V below the diode's and the copy read 0.466-0.494 I0 over the corners
+XNC INJ ND VSS VSS sky130_fd_pr__nfet_01v8 w=8.32 l=16 as=2.413 ad=2.413 ps=17.22 pd=17.22 ; copy on the output branch, r = 8.32/24 = 0.347: 0.5 I0 of conveyor 2's X sink, so no standing current is cancelled; 4 % wider than the diode's unit, since its drain at IN sits 0.2-0.3 V below the diode's and the copy read 0.466-0.494 I0 over the corners; the output gain's 0.93:1 takes the 4 % back out of H0
 
 * precharge of PIN
 * While M1 takes all of IBS (PIN below its level) the fold carries nothing and MDET lets PK raise
