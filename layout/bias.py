@@ -5,13 +5,11 @@ from collections import defaultdict
 
 import klayout.db as db
 
-from kit import LAYERS, check_grid, cut_array, cut_at, grid, picture
+from kit import LAYERS, SPACE, check_grid, check_spacing, cut_array, cut_at, grid, picture
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 GDS = os.path.join(HERE, "..", "build", "layout", "unaband_bias.gds")
 PNG = os.path.join(HERE, "unaband_bias.png")
-
-SPACE = {"li": 170, "met1": 140, "met2": 140, "met3": 300}
 
 # unit counts, as the schematic's m=
 MIRROR = {"XM1": 7, "XM2": 56}
@@ -36,7 +34,7 @@ COLUMN, ROW = 9060, 10910      # unit pitch across and up
 SLOT = 900                     # bus pitch over a row of devices
 
 shapes = defaultdict(db.Region)
-wires = defaultdict(db.Region)
+wires = defaultdict(lambda: defaultdict(db.Region))
 labels = []
 
 
@@ -44,7 +42,7 @@ def box(name, x0, y0, x1, y1, net=None):
     shape = db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
     shapes[name].insert(shape)
     if name in SPACE:
-        wires[name, net].insert(shape)
+        wires[name][net].insert(shape)
 
 
 def cuts(name, x0, y0, x1, y1):
@@ -552,21 +550,7 @@ for net in ("TUNE0", "TUNE1", "TUNE2"):
     box("met3", x - 200, y, x + 200, cb.track(net), net)
 
 # checks: every wire has its net, and no two nets come closer than the layer's spacing
-problems = []
-for layer, space in SPACE.items():
-    nets = {net: region.merged() for (name, net), region in wires.items() if name == layer}
-    if None in nets:
-        problems.append(f"{layer} without a net")
-    for net, region in nets.items():
-        others = db.Region()
-        for other, other_region in nets.items():
-            if other != net:
-                others += other_region
-        near = region.sized(space - 5) & others
-        if not near.is_empty():
-            problems.append(f"{layer}: {net} near {sorted({o for o, r in nets.items() if o != net and not (r & near).is_empty()})} at {near.bbox()}")
-if problems:
-    raise SystemExit("\n".join(problems[:20]))
+check_spacing(wires)
 
 # output
 layout = db.Layout()

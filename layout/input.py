@@ -5,13 +5,11 @@ from collections import defaultdict
 
 import klayout.db as db
 
-from kit import LAYERS, check_grid, cut_array, cut_at, grid, picture
+from kit import LAYERS, SPACE, check_grid, check_spacing, cut_array, cut_at, grid, picture
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 GDS = os.path.join(HERE, "..", "build", "layout", "unaband_input.gds")
 PNG = os.path.join(HERE, "unaband_input.png")
-
-SPACING = {"li": 170, "met1": 140, "met2": 140, "met3": 300}
 
 # All coordinates in nm, on the 5 nm grid. The cell is drawn with its rows along x and turned by
 # 90 degrees at the end, so that PIN's side (drawn at the top) becomes the left edge and the other
@@ -28,7 +26,7 @@ labels = []
 def box(name, x0, y0, x1, y1, net=None):
     shape = db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
     shapes[name].insert(shape)
-    if net and name in SPACING:
+    if net and name in SPACE:
         wires[name][net].insert(shape)
 
 
@@ -287,22 +285,7 @@ labels.append(("PIN", x_pin, y_pin + 700))
 
 
 # checks: no two nets closer than their metal's spacing, everything on the 5 nm grid
-def shorts():
-    found = []
-    for layer, nets in wires.items():
-        names = sorted(nets)
-        merged = {net: nets[net].merged() for net in names}
-        for i, a in enumerate(names):
-            near = merged[a].sized(SPACING[layer] - 5)
-            for b in names[i + 1:]:
-                if not (near & merged[b]).is_empty():
-                    found.append(f"{layer} {a}/{b}")
-    return found
-
-
-problems = shorts()
-if problems:
-    raise SystemExit("nets too close: " + ", ".join(problems))
+check_spacing(wires)
 check_grid(shapes)
 
 # output, turned so that PIN's side is the left edge, with the origin at the lower left

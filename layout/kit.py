@@ -19,6 +19,8 @@ LAYERS = {
 # cut size and the space between cuts, in nm
 CUTS = {"licon": (170, 170), "mcon": (170, 190), "via1": (150, 170), "via2": (200, 200),
         "via3": (200, 200), "via4": (800, 800)}
+# the least space between two shapes of one layer, in nm, for the nets' spacing check
+SPACE = {"li": 170, "met1": 140, "met2": 140, "met3": 300}
 
 
 def grid(value):
@@ -40,6 +42,25 @@ def cut_at(name, x, y):
     """One cut of the layer name centred on (x, y): its corners."""
     half = CUTS[name][0] // 2
     return x - half, y - half, x + half, y + half
+
+
+def check_spacing(wires):
+    """Stop if a wire has no net, or two nets on one layer come closer than SPACE; wires maps a
+    layer to {net: db.Region}, a net of None for a shape drawn without one."""
+    problems = []
+    for layer, nets in sorted(wires.items()):
+        if None in nets:
+            problems.append(f"{layer} without a net")
+        names = sorted(net for net in nets if net is not None)
+        merged = {net: nets[net].merged() for net in names}
+        for i, a in enumerate(names):
+            near = merged[a].sized(SPACE[layer] - 5)
+            for b in names[i + 1:]:
+                touch = near & merged[b]
+                if not touch.is_empty():
+                    problems.append(f"{layer}: {a} near {b} at {touch.bbox()}")
+    if problems:
+        raise SystemExit("nets too close:\n" + "\n".join(problems[:20]))
 
 
 def check_grid(shapes):

@@ -47,8 +47,9 @@ def code_table(run):
 
 
 def commit():
-    """HEAD's short hash, and whether tracked files that a run can read differ from it. Files
-    under doc/ are left out: no bench or script reads them, and the generators write there."""
+    """HEAD's short hash, and whether tracked files outside doc/ differ from it. Files under doc/
+    are left out: no simulation or sign-off run reads them, and the generators write there (the
+    budget and the datasheet read the recorded figures in doc/, which this stamp does not cover)."""
     r = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                        text=True)
     status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
