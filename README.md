@@ -45,7 +45,8 @@ signal into the next stage's nfet diode. VMID (VDD/2) comes from outside.
 `make layout` draws the three leaves (`layout/core.py`, `layout/input.py`, `layout/bias.py`) and
 places them in the macro `unaband` (`layout/unaband.py`): the core on top, the input stage and the
 bias in a strip below it, the top nets on metal 4 tracks between them. The macro is 264.0 x 490.9
-um (0.130 mm²), with every pin on its edge:
+um (0.130 mm², as `make layout` prints it and as the pins below are read from
+`build/layout/unaband.gds`, commit a96ddc8), with every pin on its edge:
 
 | pin | layer | side | position (um from the lower left corner) |
 |---|---|---|---|
