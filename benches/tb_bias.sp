@@ -1,4 +1,4 @@
-* UNABAND block bench tb_bias: the bias cell (unaband_bias), outputs IB1, IBF and IBS
+* UNABAND block bench tb_bias: the bias cell (unaband_bias), outputs IB1, IBF, IBS, IBA and IBB
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/unaband_bias.sp
 
@@ -26,24 +26,29 @@ BT0 t0 0 V=V(vdd)*V(c0)
 BT1 t1 0 V=V(vdd)*V(c1)
 BT2 t2 0 V=V(vdd)*V(c2)
 
-XDUT vdd 0 t0 t1 t2 ib1 ibf ibs unaband_bias
+XDUT vdd 0 t0 t1 t2 ib1 ibf ibs iba ibb unaband_bias
 
-* Each output sourced into an nfet diode through a 0 V ammeter: W/L = 10/4 for IB1 and IBF, 2.5
-* times as wide for IBS (2.5 I0), so that all three pins sit at about the same voltage.
-* VP1, VPF, VPS are 0 V except in the pin test, where they set the pins to 0.4 V and then to 0.9 V.
+* Each output sourced into an nfet diode through a 0 V ammeter: W/L = 10/4 for IB1 and IBF (I0),
+* and as many times as wide as the output's share of I0 for IBS (2.5), IBA (1.3) and IBB (0.8), so
+* that all five pins sit at about the same voltage. VP1, VPF, VPS are 0 V except in the pin test,
+* where they set the pins of IB1, IBF and IBS to 0.4 V and then to 0.9 V.
 VA1 ib1 l1 0
 VAF ibf lf 0
 VAS ibs ls 0
+VAA iba ma 0
+VAB ibb mb 0
 VP1 l1 m1 0
 VPF lf mf 0
 VPS ls ms 0
 XL1 m1 m1 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XLF mf mf 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XLS ms ms 0 0 sky130_fd_pr__nfet_01v8 w=25 l=4 as=7.25 ad=7.25 ps=50.58 pd=50.58
+XLA ma ma 0 0 sky130_fd_pr__nfet_01v8 w=13 l=4 as=3.77 ad=3.77 ps=26.58 pd=26.58
+XLB mb mb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 .control
 set num_threads=1
-save i(va1) i(vaf) i(vas) i(vdd) v(c0) v(c1) v(c2) v(ib1) v(ibf) v(ibs) v(m1) v(mf) v(ms)
+save i(va1) i(vaf) i(vas) i(vaa) i(vab) i(vdd) v(c0) v(c1) v(c2) v(ib1) v(ibf) v(ibs) v(m1) v(mf) v(ms)
 * Checks are written so that a figure is printed only inside the true branch of every check: an
 * 'if' whose condition cannot be evaluated takes its else branch, which prints an error line.
 * Inside 'let', comparisons are gt/lt ('>' would redirect the output to a file).
@@ -51,10 +56,11 @@ save i(va1) i(vaf) i(vas) i(vdd) v(c0) v(c1) v(c2) v(ib1) v(ibf) v(ibs) v(m1) v(
 * plot then reads as stopped at 0 s, never as the previous run's data.
 
 * ---- 1. start-up at the bench's code and temperature: 1 ms from VDD = 0 ----
-* startup_settle_pct: largest |I(t) - I(1 ms)| / I(1 ms) of IB1, IBF, IBS over 110 us..1 ms, in %;
-* 100 when an output's 1 ms value (IBS over 2.5) is outside 0.5..2x the code's nominal I0.
-* ib_spread_pct: (max - min) / mean of IB1, IBF and IBS/2.5 at 1 ms. idd_self_ua: supply current
-* less the three outputs.
+* startup_settle_pct: largest |I(t) - I(1 ms)| / I(1 ms) of the five outputs over 110 us..1 ms, in
+* %; 100 when an output's 1 ms value over its share of I0 (IBS over 2.5, IBA over 1.3, IBB over
+* 0.8) is outside 0.5..2x the code's nominal I0.
+* ib_spread_pct: (max - min) / mean of IB1, IBF, IBS/2.5, IBA/1.3 and IBB/0.8 at 1 ms.
+* idd_self_ua: supply current less the five outputs.
 destroy all
 let tend = 0
 tran 0.1u 1m 0 1u
@@ -66,6 +72,8 @@ if tend > 0.999e-3
   let e1 = i(va1)[k]
   let ef = i(vaf)[k]
   let es = i(vas)[k]/2.5
+  let ea = i(vaa)[k]/1.3
+  let eb = i(vab)[k]/0.8
   let emin = e1
   let emax = e1
   if ef < emin
@@ -74,11 +82,23 @@ if tend > 0.999e-3
   if es < emin
     let emin = es
   end
+  if ea < emin
+    let emin = ea
+  end
+  if eb < emin
+    let emin = eb
+  end
   if ef > emax
     let emax = ef
   end
   if es > emax
     let emax = es
+  end
+  if ea > emax
+    let emax = ea
+  end
+  if eb > emax
+    let emax = eb
   end
   let inrange = (emin gt 0.5*inom) * (emax lt 2*inom)
   if inrange > 0.5
@@ -86,6 +106,8 @@ if tend > 0.999e-3
     let d1 = vecmax(win*abs(i(va1) - e1))/e1
     let df = vecmax(win*abs(i(vaf) - ef))/ef
     let ds = vecmax(win*abs(i(vas)/2.5 - es))/es
+    let dpa = vecmax(win*abs(i(vaa)/1.3 - ea))/ea
+    let dpb = vecmax(win*abs(i(vab)/0.8 - eb))/eb
     let settle = 100*d1
     if df*100 > settle
       let settle = 100*df
@@ -93,8 +115,14 @@ if tend > 0.999e-3
     if ds*100 > settle
       let settle = 100*ds
     end
-    let spread = 100*(emax - emin)/((e1 + ef + es)/3)
-    let iself = 1e6*(-i(vdd)[k] - e1 - ef - 2.5*es)
+    if dpa*100 > settle
+      let settle = 100*dpa
+    end
+    if dpb*100 > settle
+      let settle = 100*dpb
+    end
+    let spread = 100*(emax - emin)/((e1 + ef + es + ea + eb)/5)
+    let iself = 1e6*(-i(vdd)[k] - e1 - ef - 2.5*es - 1.3*ea - 0.8*eb)
     echo "startup_settle_pct = $&settle"
     echo "ib_spread_pct = $&spread"
     echo "idd_self_ua = $&iself"

@@ -1,6 +1,6 @@
 * unaband_bias: weak-inversion beta multiplier with start-up and the TUNE<2:0> mirror
 
-.subckt unaband_bias VDD VSS TUNE0 TUNE1 TUNE2 IB1 IBF IBS
+.subckt unaband_bias VDD VSS TUNE0 TUNE1 TUNE2 IB1 IBF IBS IBA IBB
 
 *** beta multiplier
 XM1 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=8 m=7 mult=7 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; 7 units = 504 um^2 for matching; W/L 7.9: weak inversion (41-43 mV per e-fold up to 1 uA), which the ln K law needs
@@ -56,9 +56,11 @@ XJ2N G2 G2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.
 XJ2P G2 G2B VC VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; driver pfet sourced from VC
 
 *** I0 reference and its copies
-XP0 PI PI VDD VDD sky130_fd_pr__pfet_01v8 w=17.875 l=3.5 m=8 mult=8 ad=5.18 as=5.18 pd=36.33 ps=36.33 ; I0 reference diode, 8 fingers of the one pfet finger; 500 um^2; Vsg 1.09 V at ss -40 C TUNE=7 leaves 0.53 V for switch and unit
-XP1 IB1 PI VDD VDD sky130_fd_pr__pfet_01v8 w=17.875 l=3.5 m=8 mult=8 ad=5.18 as=5.18 pd=36.33 ps=36.33 ; IB1 copy, 500 um^2: sigma(I)/I about 0.5-0.6 % (30-sample spread); separate instance
-XPF IBF PI VDD VDD sky130_fd_pr__pfet_01v8 w=17.875 l=3.5 m=8 mult=8 ad=5.18 as=5.18 pd=36.33 ps=36.33 ; IBF copy for the input stage, as IB1
-XPS IBS PI VDD VDD sky130_fd_pr__pfet_01v8 w=17.875 l=3.5 m=20 mult=20 ad=5.18 as=5.18 pd=36.33 ps=36.33 ; IBS = 2.5 I0, the input stage's fold source: 20 fingers, so the ratio is a count
+XP0 PI PI VDD VDD sky130_fd_pr__pfet_01v8 w=14.3 l=3.5 m=10 mult=10 ad=4.147 as=4.147 pd=29.18 ps=29.18 ; I0 reference diode, 10 units of the copy row's finger (I0/10 each, so the 0.8 and 1.3 I0 copies are counts); 500 um^2; Vsg 1.09 V at ss -40 C TUNE=7 leaves 0.53 V for switch and unit
+XP1 IB1 PI VDD VDD sky130_fd_pr__pfet_01v8 w=14.3 l=3.5 m=10 mult=10 ad=4.147 as=4.147 pd=29.18 ps=29.18 ; IB1 copy, 500 um^2: sigma(I)/I about 0.5-0.6 % (30-sample spread); separate instance
+XPF IBF PI VDD VDD sky130_fd_pr__pfet_01v8 w=14.3 l=3.5 m=10 mult=10 ad=4.147 as=4.147 pd=29.18 ps=29.18 ; IBF copy for the input stage, as IB1
+XPS IBS PI VDD VDD sky130_fd_pr__pfet_01v8 w=14.3 l=3.5 m=25 mult=25 ad=4.147 as=4.147 pd=29.18 ps=29.18 ; IBS = 2.5 I0, the input stage's fold source: 25 units, so the ratio is a count
+XPA IBA PI VDD VDD sky130_fd_pr__pfet_01v8 w=14.3 l=3.5 m=13 mult=13 ad=4.147 as=4.147 pd=29.18 ps=29.18 ; IBA = 1.3 I0, section 1 of unaband4, tuned above fc: 13 units
+XPB IBB PI VDD VDD sky130_fd_pr__pfet_01v8 w=14.3 l=3.5 m=8 mult=8 ad=4.147 as=4.147 pd=29.18 ps=29.18 ; IBB = 0.8 I0, section 2, tuned below fc: 8 units, so the stagger is a count
 
 .ends unaband_bias

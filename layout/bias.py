@@ -3,9 +3,7 @@
 import os
 from collections import defaultdict
 
-import klayout.db as db
-
-from kit import LAYERS, SPACE, check_grid, check_spacing, cut_array, cut_at, grid, picture
+from kit import HEAD, SD, Drawing, grid, picture
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 GDS = os.path.join(HERE, "..", "build", "layout", "unaband_bias.gds")
@@ -16,7 +14,7 @@ MIRROR = {"XM1": 7, "XM2": 56}
 TUNE = {"XB0": 7, "XT0": 3, "XT1": 6, "XT2": 12}
 SWITCHES = {"XW0": 3, "XW1": 6, "XW2": 12, "XWB": 7}
 CASCODES = 56
-COPIES = {"XP0": 8, "XP1": 8, "XPF": 8, "XPS": 20}
+COPIES = {"XP0": 10, "XP1": 10, "XPF": 10, "XPS": 25, "XPA": 13, "XPB": 8}
 LOOP = {"XM3": 8, "XM4": 8}
 
 # terminals: source, gate, drain
@@ -24,46 +22,20 @@ UNIT_NETS = {"XM1": ("VSS", "NB", "NB"), "XM2": ("RS", "NB", "NK"), "XB0": ("VSS
              "XT0": ("VSS", "NB", "DT0"), "XT1": ("VSS", "NB", "DT1"), "XT2": ("VSS", "NB", "DT2"),
              "dummy": ("VSS", "VSS", "VSS")}
 SWITCH_NETS = {"XW0": ("DT0", "G0"), "XW1": ("DT1", "G1"), "XW2": ("DT2", "G2"), "XWB": ("DB", "VC")}
-DRAINS = {"XP0": "PI", "XP1": "IB1", "XPF": "IBF", "XPS": "IBS", "XM3": "PB", "XM4": "NB"}
+DRAINS = {"XP0": "PI", "XP1": "IB1", "XPF": "IBF", "XPS": "IBS", "XPA": "IBA", "XPB": "IBB", "XM3": "PB", "XM4": "NB",
+          "dummy": "VDD"}
+OUTPUTS = ["IB1", "IBF", "IBS", "IBA", "IBB"]
 
 # All coordinates in nm, on the 5 nm grid.
-SD, OPEN = 330, 300            # contacted and bare source/drain lengths
-ENDCAP, HEAD = 130, 350        # poly past the diffusion; gate contact row from the diffusion edge
 UNIT_W, UNIT_L = 9000, 8000    # the mirror unit
 COLUMN, ROW = 9060, 10910      # unit pitch across and up
 SLOT = 900                     # bus pitch over a row of devices
+GATE_L = 3500                  # pfet finger length
+COPY_W, FINGER = 14300, 17875  # the copies' finger width and the loop mirror's
 
-shapes = defaultdict(db.Region)
-wires = defaultdict(lambda: defaultdict(db.Region))
-labels = []
-
-
-def box(name, x0, y0, x1, y1, net=None):
-    shape = db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-    shapes[name].insert(shape)
-    if name in SPACE:
-        wires[name][net].insert(shape)
-
-
-def cuts(name, x0, y0, x1, y1):
-    for corners in cut_array(name, x0, y0, x1, y1):
-        box(name, *corners)
-
-
-def cut(name, x, y):
-    box(name, *cut_at(name, x, y))
-
-
-def via1(x, y, net):
-    cut("via1", x, y)
-    box("met1", x - 130, y - 160, x + 130, y + 160, net)
-    box("met2", x - 160, y - 130, x + 160, y + 130, net)
-
-
-def via2(x, y, net):
-    cut("via2", x, y)
-    box("met2", x - 200, y - 200, x + 200, y + 200, net)
-    box("met3", x - 200, y - 200, x + 200, y + 200, net)
+draw = Drawing()
+box, cuts, cut, via1, via2, labels = draw.box, draw.cuts, draw.cut, draw.via1, draw.via2, draw.labels
+Mos, head_bars = draw.mos, draw.head_bars
 
 
 def riser(net, x, y0, y1):
@@ -75,72 +47,6 @@ def bus(net, y, x0, x1):
 
 
 # devices
-
-class Mos:
-    """Gates on one diffusion. parts alternate source/drain nets (None: bare) and gates
-    (length, net, side of the gate contact). Source/drain contacts are met1 stripes."""
-
-    def __init__(self, x, y, w, parts, implant, top_head=None):
-        self.y0, self.y1 = y, y + w
-        self.top_head, self.bottom_head = top_head or self.y1 + HEAD, self.y0 - HEAD
-        self.sd, self.gates = [], []
-        for part in parts:
-            if isinstance(part, tuple):
-                self.gates.append((x, x + part[0], *part[1:]))
-                x += part[0]
-            else:
-                self.sd.append((x, x + (SD if part else OPEN), part))
-                x += SD if part else OPEN
-        self.x0, self.x1 = self.sd[0][0], x
-        box("diff", self.x0, self.y0, self.x1, self.y1)
-        box(implant, self.x0 - 125, self.y0 - 125, self.x1 + 125, self.y1 + 125)
-        for x0, x1, net in self.sd:
-            if net:
-                cuts("licon", x0 + 80, self.y0 + 100, x1 - 80, self.y1 - 100)
-                box("li", x0 + 80, self.y0 + 20, x1 - 80, self.y1 - 20, net)
-                cuts("mcon", x0 + 80, self.y0 + 110, x1 - 80, self.y1 - 110)
-                box("met1", x0 + 20, self.y0 + 80, x1 - 20, self.y1 - 80, net)
-        for x0, x1, net, side in self.gates:
-            head = self.head(side)
-            box("poly", x0, min(head - 165, self.y0 - ENDCAP), x1, max(head + 165, self.y1 + ENDCAP))
-            cuts("licon", x0 + 80, head - 85, x1 - 80, head + 85)
-            box("npc", x0 - 20, head - 185, x1 + 20, head + 185)
-
-    def head(self, side):
-        return self.top_head if side == "top" else self.bottom_head
-
-    def pins(self, net):
-        return [(x0 + x1) // 2 for x0, x1, name in self.sd if name == net]
-
-    def gate_x(self, index):
-        return grid(sum(self.gates[index][:2]) / 2)
-
-    def bars(self):
-        return head_bars(self.gates, self.head)
-
-    def gate_drop(self, index, y, width=300):
-        """met1 from the gate's contact bar over its middle to y, with a via1 there."""
-        x, net, side = self.gate_x(index), self.gates[index][2], self.gates[index][3]
-        box("met1", x - width // 2, self.head(side), x + width // 2, y, net)
-        via1(x, y, net)
-
-
-def head_bars(gates, head):
-    """li and met1 over the gate contacts, one bar for each run of gates on one net."""
-    runs = []
-    for gate in gates:
-        if runs and runs[-1][-1][2:] == gate[2:]:
-            runs[-1].append(gate)
-        else:
-            runs.append([gate])
-    for run in runs:
-        x0, x1, net, side = run[0][0], run[-1][1], run[0][2], run[0][3]
-        y = head(side)
-        box("li", x0, y - 165, x1, y + 165, net)
-        cuts("mcon", x0 + 100, y - 85, x1 - 100, y + 85)
-        box("met1", x0, y - 145, x1, y + 145, net)
-    return runs
-
 
 def tap(x0, y0, x1, y1, net):
     box("tap", x0, y0, x1, y1)
@@ -222,10 +128,11 @@ class Channel:
             (via1 if via == "via1" else via2)(x, y, net)
 
 
-def common_centroid(rows, cols, counts):
+def common_centroid(rows, cols, counts, order=None, dummies=()):
     """Positions of each group's units: pairs point-symmetric about the centre, each group's pairs
-    spread evenly over the free pairs, the smaller groups first. The odd units take the centre,
-    then share the pairs nearest to it."""
+    spread evenly over the free pairs, in the given order or the smaller groups first. The odd
+    units take the centre, then share the pairs nearest to it. Places in dummies, and their
+    mirrors, are kept for dummies."""
     cells = [(r, c) for r in range(rows) for c in range(cols)]
 
     def mirror(p):
@@ -234,12 +141,14 @@ def common_centroid(rows, cols, counts):
     def distance(p):
         return (2 * p[0] - rows + 1) ** 2 + (2 * p[1] - cols + 1) ** 2
 
-    names = sorted(counts, key=lambda n: (counts[n], n))
+    names = order or sorted(counts, key=lambda n: (counts[n], n))
     singles = [name for name in names if counts[name] % 2]
     place = {}
+    for p in dummies:
+        place[p] = place[mirror(p)] = "dummy"
     if rows % 2 and cols % 2:
         place[rows // 2, cols // 2] = singles.pop(0) if singles else "dummy"
-    free = [p for p in cells if p < mirror(p)]
+    free = [p for p in cells if p < mirror(p) and p not in place]
     shared = sorted(free, key=distance)[:(len(singles) + 1) // 2]
     free = [p for p in free if p not in shared]
     for p in shared:
@@ -333,9 +242,12 @@ for (r, c), name in tune_map.items():
 array_end = X_ARRAY + 15 * COLUMN + UNIT_L + 2 * SD
 
 # right-hand risers: the TUNE units' drains down to the switches, and the nets that pass from
-# the bottom to the pfets
-pfet_end = X_PFET + (sum(COPIES.values()) // 2 + sum(LOOP.values()) + 4) * (3500 + SD) + 2 * SD + 1000
-x0_right = max(array_end + 800, pfet_end + 400 + 200 - 3600)
+# the bottom to the pfets. Their place is fixed so that the cell's width, and with it the macro's
+# TUNE pins, stay put; the pfets end 600 nm short of them.
+x0_right = 162120
+pfet_end = x0_right + 3600 - 600
+if x0_right < array_end + 800:
+    raise SystemExit("the right-hand risers cross the unit arrays")
 X_RIGHT = {net: x0_right + k for net, k in (("DB", 0), ("DT0", 800), ("DT1", 1600), ("DT2", 2400), ("VC", 3600),
                                             ("VSS", 4800), ("PI", 5600), ("PB", 6400), ("VDD", 7200))}
 SLOTS_ARRAY = {"VSS": 0, "NB": 1, "RS": 2, "NK": 3, "DB": 2, "DT0": 3, "DT1": 4, "DT2": 5}
@@ -425,71 +337,122 @@ y_cascode_tap = cascodes.top_head + 165 + 700
 tap(X_EDGE["VSS"] - 400, y_cascode_tap, cascodes.x1 + 600, y_cascode_tap + 410, "VSS")
 tie(X_EDGE["VSS"], y_cascode_tap + 205, "VSS")
 
-# pfets, each a count of one 17.875/3.5 um finger: the copies of PI in two rows (common centroid
-# over both), the loop mirror of PB beside the lower one, one n-well with a tap strip below,
-# between and above the rows (no p-diffusion is 15 um or more from a tap)
-FINGER = 17875
+# pfets, in one n-well: the copies of PI in three rows of 14.3/3.5 um fingers (COPY_W), and the
+# loop mirror of PB (M3, M4 and XVC) in two rows of 17.875/3.5 um fingers against the right-hand
+# risers. Tap strips lie below, between and above the rows, so no p-diffusion is 15 um or more
+# from a tap. R0 and R1 take their gate contacts below, R2 above, and the rows keep one pitch so
+# that R1 lies on the centre of the copies. The loop's lower row L0 stands level with R0, its
+# upper row L1 ends level with R2.
 y_well = y_cascode_tap + 410 + 800
 y_pfet_tap = y_well + 400
-y_low = y_pfet_tap + 410 + 1200
-y_middle_tap = y_low + FINGER + 600
-y_high = y_middle_tap + 410 + 600
+y_r0 = y_pfet_tap + 410 + 1200
+y_t1 = y_r0 + COPY_W + 600
+y_r1 = y_t1 + 410 + 1200
+y_t2 = y_r1 + COPY_W + 600
+y_r2 = y_t2 + 410 + 1200
+y_l1 = y_r2 + COPY_W - FINGER
 
 
 def pfet_row(x, y, names, gate, side, end=None):
     """Pairs of fingers around their drain, with a dummy finger at each end, or a last finger of
     its own (end) in place of the right-hand dummy."""
-    parts = ["VDD", (3500, "VDD", side), "VDD"]
+    parts = ["VDD", (GATE_L, "VDD", side), "VDD"]
     for name in names:
-        parts += [(3500, gate, side), DRAINS[name], (3500, gate, side), "VDD"]
-    parts += [(3500, gate, side), end] if end else [(3500, "VDD", side), "VDD"]
+        parts += [(GATE_L, gate, side), DRAINS[name], (GATE_L, gate, side), "VDD"]
+    parts += [(GATE_L, gate, side), end] if end else [(GATE_L, "VDD", side), "VDD"]
     return Mos(x, y, FINGER, parts, "psdm")
 
 
-pairs = common_centroid(2, sum(COPIES.values()) // 4, {name: n // 2 for name, n in COPIES.items()})
-columns = [pairs[0, c] for c in range(sum(COPIES.values()) // 4)]
-if columns != columns[::-1]:
-    raise SystemExit("the copies' rows differ: their stripes can't be joined")
-lower = pfet_row(X_PFET, y_low, columns, "PI", "bottom")
-upper = pfet_row(X_PFET, y_high, columns, "PI", "top")
-pairs = common_centroid(1, sum(LOOP.values()) // 2, {name: n // 2 for name, n in LOOP.items()})
-loop = pfet_row(lower.x1 + 1000, y_low, [pairs[0, c] for c in range(sum(LOOP.values()) // 2)], "PB", "bottom", "VC")
+# The copies: every finger has a drain of its own at one end of a diffusion of two fingers that
+# share their source, so each finger sees the same diffusion ends and neighbours whichever copy
+# it belongs to, and odd counts fit as well as even ones. Each row is 13 such pairs between two
+# dummy fingers, and the common centroid runs over the 3 x 26 fingers, two more than the copies
+# need: the middle row's outermost fingers are dummies too. IBB, IBA and PI take their places
+# first, so that each of them is spread evenly over the whole array; the odd IBA and IBS share
+# the middle pair.
+ISLAND_GAP = 300
+COPY_COLUMNS = 26
+copy_map = common_centroid(3, COPY_COLUMNS, COPIES, ["XPB", "XPA", "XP0", "XP1", "XPF", "XPS"], [(1, 0)])
 
-# the two rows of copies joined stripe to stripe across the middle tap strip; buses over the lower
-# level to the risers, over the top of the upper row to the pads
-x_pads = {net: X_PFET + 12000 + k * 15000 for k, net in enumerate(["IB1", "IBF", "IBS", "VDD"])}
-for x in lower.pins("VDD") + lower.pins("PI") + lower.pins("IB1") + lower.pins("IBF") + lower.pins("IBS"):
-    box("met1", x - 145, lower.y1 - 80, x + 145, upper.y0 + 80, next(n for a, b, n in lower.sd if a < x < b))
-levels = {"low": (y_low + 1000, SLOT, [lower, loop], ["VDD", "PI", "PB", "VC", "NB"]),
-          "high": (upper.y1 - 1000, -SLOT, [upper], ["IB1", "IBF", "IBS", "VDD", "PI"])}
+
+def copy_row(y, names, side):
+    """One row of copy fingers in pairs on a shared source, with a dummy finger at each end."""
+    def finger(name):
+        return GATE_L, "VDD" if name == "dummy" else "PI", side
+
+    row = [Mos(X_PFET, y, COPY_W, ["VDD", (GATE_L, "VDD", side), "VDD"], "psdm")]
+    for left, right in zip(names[::2], names[1::2]):
+        row.append(Mos(row[-1].x1 + ISLAND_GAP, y, COPY_W,
+                       [DRAINS[left], finger(left), "VDD", finger(right), DRAINS[right]], "psdm"))
+    row.append(Mos(row[-1].x1 + ISLAND_GAP, y, COPY_W, ["VDD", (GATE_L, "VDD", side), "VDD"], "psdm"))
+    return row
+
+
+copies = [copy_row(y, [copy_map[r, c] for c in range(COPY_COLUMNS)], side)
+          for r, (y, side) in enumerate(((y_r0, "bottom"), (y_r1, "bottom"), (y_r2, "top")))]
+x_copies = copies[0][-1].x1
+loop_pairs = common_centroid(1, sum(LOOP.values()) // 4, {name: n // 4 for name, n in LOOP.items()})
+loop_names = [loop_pairs[0, c] for c in range(sum(LOOP.values()) // 4)]
+x_loop = pfet_end - (sum(LOOP.values()) // 2 + 2) * (GATE_L + SD) - SD
+if x_loop < x_copies + 1000:
+    raise SystemExit("the loop mirror runs into the copies")
+loop_low = pfet_row(x_loop, y_r0, loop_names, "PB", "bottom", "VC")
+loop_high = pfet_row(x_loop, y_l1, loop_names, "PB", "top")
+
+# the loop's two rows joined stripe to stripe across their tap strip
+y_loop_tap = grid((loop_low.y1 + loop_high.y0 - 410) / 2)
+for (x0, x1, net), (_, _, other) in zip(loop_low.sd, loop_high.sd):
+    if net == other:
+        box("met1", x0 + 20, loop_low.y1 - 80, x1 - 20, loop_high.y0 + 80, net)
+        if net == "VDD":
+            tie((x0 + x1) // 2, y_loop_tap + 205, "VDD")
+
+# buses: one level over each row, a bus a net that the row holds. The lowest level, over R0 and
+# L0, also carries the loop's nets to the risers and NB to the left edge. Each output's pad strap
+# (met3) and PI's strap between the copies and the loop join the levels.
+x_pads = {net: X_PFET + 12000 + k * 15000 for k, net in enumerate(OUTPUTS + ["VDD"])}
+x_straps = dict(x_pads, PI=grid((x_copies + x_loop) / 2))
+held = [[net for net in OUTPUTS if any(device.pins(net) for device in row)] for row in copies]
+levels = [(y_r0 + 1000, SLOT, [copies[0], [loop_low]], ["VDD", "PI", "PB", "VC", "NB"] + held[0]),
+          (y_r1 + 1000, SLOT, [copies[1]], ["VDD", "PI"] + held[1]),
+          (y_r2 + COPY_W - 1000, -SLOT, [copies[2]], held[2] + ["VDD", "PI"]),
+          (y_l1 + FINGER - 1000, -SLOT, [[loop_high]], ["PB", "VDD"])]
 y_bus = {}
-for level, (y_first, step, rows, nets) in levels.items():
+for k, (y_first, step, rows, nets) in enumerate(levels):
     points = defaultdict(list)
     for row in rows:
-        for run in row.bars():
-            index = row.gates.index(run[len(run) // 2])
-            row.gate_drop(index, y_first + nets.index(run[0][2]) * step)
-            points[run[0][2]].append(row.gate_x(index))
-        for x0, x1, net in row.sd:
-            if net in nets:
-                via1((x0 + x1) // 2, y_first + nets.index(net) * step, net)
-                points[net].append((x0 + x1) // 2)
+        gates = [gate for device in row for gate in device.gates]
+        for run in head_bars(gates, row[0].head):
+            gate = run[len(run) // 2]
+            device = next(device for device in row if gate in device.gates)
+            index = device.gates.index(gate)
+            device.gate_drop(index, y_first + nets.index(gate[2]) * step)
+            points[gate[2]].append(device.gate_x(index))
+        for device in row:
+            for x0, x1, net in device.sd:
+                if net in nets:
+                    via1((x0 + x1) // 2, y_first + nets.index(net) * step, net)
+                    points[net].append((x0 + x1) // 2)
     for net in nets:
-        y_bus[level, net] = y = y_first + nets.index(net) * step
-        xs = points[net] + ([x_pads[net]] if level == "high" and net in x_pads else [])
+        y_bus[k, net] = y = y_first + nets.index(net) * step
+        xs = points[net] + ([x_straps[net]] if net in x_straps and k < 3 else [])
         for ends in (X_EDGE, X_RIGHT):
-            if net in ends and level == "low":
+            if net in ends and k == 0:
                 xs.append(ends[net])
                 via1(ends[net], y, net)
         bus(net, y, min(xs) - 300, max(xs) + 300)
+y_low_bus = {net: y for (k, net), y in y_bus.items() if k == 0}
 
-# n-well taps: the VDD stripes tie the middle strip, the riser all three
-for x in lower.pins("VDD") + loop.pins("VDD"):
-    box("met1", x - 145, y_low + FINGER - 80, x + 145, y_middle_tap + 350, "VDD")
-    tie(x, y_middle_tap + 205, "VDD")
-y_top_tap = upper.top_head + 165 + 700
-for y in (y_pfet_tap, y_middle_tap, y_top_tap):
-    tap(X_PFET - 400, y, X_RIGHT["VDD"] + 400, y + 410, "VDD")
+# n-well taps: the copies' VDD stripes tie the strips above R0 and R1, the riser the strips
+# below, above and in the loop
+for row, y_tap in ((copies[0], y_t1), (copies[1], y_t2)):
+    for x in [x for device in row for x in device.pins("VDD")]:
+        box("met1", x - 145, row[0].y1 - 80, x + 145, y_tap + 350, "VDD")
+        tie(x, y_tap + 205, "VDD")
+    tap(X_PFET - 400, y_tap, x_copies + 400, y_tap + 410, "VDD")
+y_top_tap = copies[2][0].top_head + 165 + 700
+for y, x0 in ((y_pfet_tap, X_PFET - 400), (y_loop_tap, x_loop - 400), (y_top_tap, X_PFET - 400)):
+    tap(x0, y, X_RIGHT["VDD"] + 400, y + 410, "VDD")
     tie(X_RIGHT["VDD"], y + 205, "VDD")
 y_top = y_top_tap + 410 + 600
 box("nwell", X_PFET - 1000, y_well, X_RIGHT["VDD"] + 1000, y_top)
@@ -512,15 +475,15 @@ for net, x in X_LEFT.items():
     if net in ("VSS", "NB"):
         cb.drop(net, x, None)
 for net, x in X_EDGE.items():
-    riser(net, x, ct.y, y_pad + 200 if net == "VSS" else y_bus["low", net] + 200)
+    riser(net, x, ct.y, y_pad + 200 if net == "VSS" else y_low_bus[net] + 200)
     ct.drop(net, x, None)
 for net, x in X_RIGHT.items():
     if net == "VSS":
-        top = y_bus["low", "VC"] + 200
+        top = y_low_bus["VC"] + 200
     elif net in SLOTS_ARRAY:
         top = rows_y[-2][1] + 1000 + SLOTS_ARRAY[net] * SLOT + 200
     else:
-        top = y_top_tap + 410 if net == "VDD" else y_bus["low", net] + 200
+        top = y_top_tap + 410 if net == "VDD" else y_low_bus[net] + 200
     riser(net, x, cb.y, top)
     cb.drop(net, x, None)
     if net in ("VC", "PB"):
@@ -537,9 +500,11 @@ for net, x in x_pads.items():
 for net, (x, y) in pads.items():
     box("met3", x - 1200, y - 1200, x + 1200, y + 1200, net)
     labels.append(((70, 5), net, x, y))
-for net, x in x_pads.items():
-    box("met3", x - 200, y_bus["high", net], x + 200, y_pad, net)
-    via2(x, y_bus["high", net], net)
+for net, x in x_straps.items():
+    ys = [y_bus[k, net] for k in range(3) if (k, net) in y_bus]
+    box("met3", x - 200, min(ys), x + 200, y_pad if net in pads else max(ys), net)
+    for y in ys:
+        via2(x, y, net)
 via1(X_EDGE["VSS"], y_pad, "VSS")
 via2(X_EDGE["VSS"], y_pad, "VSS")
 
@@ -549,22 +514,12 @@ for net in ("TUNE0", "TUNE1", "TUNE2"):
     x, y = pads[net]
     box("met3", x - 200, y, x + 200, cb.track(net), net)
 
-# checks: every wire has its net, and no two nets come closer than the layer's spacing
-check_spacing(wires)
+# checks: every wire has its net, no two nets come closer than the layer's spacing, and every
+# corner is on the grid
+draw.check()
 
 # output
-layout = db.Layout()
-layout.dbu = 0.001
-cell = layout.create_cell("unaband_bias")
-for name, region in shapes.items():
-    if name in ("npc", "nsdm", "psdm"):
-        region = region.sized(200).sized(-200)
-    cell.shapes(layout.layer(*LAYERS[name])).insert(region.merged())
-for spec, text, x, y in labels:
-    cell.shapes(layout.layer(*spec)).insert(db.Text(text, x, y))
-check_grid(shapes)
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-layout.write(GDS)
+cell = draw.write(GDS, "unaband_bias")
 
 # picture, marked as made here
 picture(GDS, PNG, 700, 700, "layout/bias.py")
