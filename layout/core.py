@@ -5,74 +5,22 @@ from collections import defaultdict
 
 import klayout.db as db
 
-from kit import LAYERS, check_grid, cut_array, cut_at, grid, picture
+from kit import HEAD, MIM_UNIT, Drawing, check_grid, grid, picture
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 GDS = os.path.join(HERE, "..", "build", "layout", "unaband_core.gds")
 PNG = os.path.join(HERE, "unaband_core.png")
 
 # All coordinates in nm, on the 5 nm grid.
-SD, OPEN = 330, 300            # contacted and bare source/drain lengths
-ENDCAP, HEAD = 130, 350        # poly past the diffusion; gate contact row from the diffusion edge
-UNIT, GAP = 23200, 2000        # MIM unit and the space between units
+UNIT, GAP = MIM_UNIT, 2000     # MIM unit and the space between units
 PITCH = UNIT + GAP
 X0 = 3000
 
-shapes = defaultdict(db.Region)
-labels = []
-
-
-def box(name, x0, y0, x1, y1):
-    shapes[name].insert(db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def cuts(name, x0, y0, x1, y1):
-    for corners in cut_array(name, x0, y0, x1, y1):
-        box(name, *corners)
-
-
-def cut(name, x, y):
-    box(name, *cut_at(name, x, y))
+draw = Drawing()
+box, cuts, cut, shapes, labels = draw.box, draw.cuts, draw.cut, draw.shapes, draw.labels
 
 
 # devices
-
-class Mos:
-    """Gates on one diffusion. parts alternate source/drain nets (None: bare) and gates
-    (length, net, side of the gate contact). Source/drain contacts are met1 stripes."""
-
-    def __init__(self, x, y, w, parts, implant, top_head=None):
-        self.y0, self.y1 = y, y + w
-        self.top_head, self.bottom_head = top_head or self.y1 + HEAD, self.y0 - HEAD
-        self.sd, self.gates = [], []
-        for part in parts:
-            if isinstance(part, tuple):
-                self.gates.append((x, x + part[0], *part[1:]))
-                x += part[0]
-            else:
-                self.sd.append((x, x + (SD if part else OPEN), part))
-                x += SD if part else OPEN
-        self.x0, self.x1 = self.sd[0][0], x
-        box("diff", self.x0, self.y0, self.x1, self.y1)
-        box(implant, self.x0 - 125, self.y0 - 125, self.x1 + 125, self.y1 + 125)
-        for x0, x1, net in self.sd:
-            if net:
-                cuts("licon", x0 + 80, self.y0 + 100, x1 - 80, self.y1 - 100)
-                box("li", x0 + 80, self.y0 + 20, x1 - 80, self.y1 - 20)
-                cuts("mcon", x0 + 80, self.y0 + 110, x1 - 80, self.y1 - 110)
-                box("met1", x0 + 20, self.y0 + 80, x1 - 20, self.y1 - 80)
-        for x0, x1, net, side in self.gates:
-            head = self.top_head if side == "top" else self.bottom_head
-            box("poly", x0, min(head - 165, self.y0 - ENDCAP), x1, max(head + 165, self.y1 + ENDCAP))
-            cuts("licon", x0 + 80, head - 85, x1 - 80, head + 85)
-            box("npc", x0 - 20, head - 185, x1 + 20, head + 185)
-
-    def pins(self, net):
-        return [(x0 + x1) // 2 for x0, x1, name in self.sd if name == net]
-
-    def gate_x(self, index):
-        return grid(sum(self.gates[index][:2]) / 2)
-
 
 def head_bar(first, last, y, metal=True):
     """li1 (and met1) strap over the gate contacts from gate first to gate last."""
@@ -146,7 +94,7 @@ def place(x, y, specs, implant, channel, gap=400, top_head=None):
     """Devices (width, parts) side by side from x; every contacted source/drain drops into the channel."""
     row = []
     for w, parts in specs:
-        row.append(Mos(x, y, w, parts, implant, top_head))
+        row.append(draw.mos(x, y, w, parts, implant, top_head))
         x = row[-1].x1 + gap
     for device in row:
         for x0, x1, net in device.sd:
@@ -325,12 +273,7 @@ MID = UNIT // 2
 for r in range(9):
     for c in range(10):
         x, y = capm(r, c)
-        box("capm", x, y, x + UNIT, y + UNIT)
-        for k in range(5):
-            cut("via3", x + MID, y + 1600 + k * 5000)
-            cut("via3", x + 1600 + k * 5000, y + MID)
-        box("met4", x + MID - 250, y + 1350, x + MID + 250, y + UNIT - 1350)
-        box("met4", x + 1350, y + MID - 250, x + UNIT - 1350, y + MID + 250)
+        draw.mim(x, y)
         if role(r, c) == "dummy":
             # top plate to the sheet just outside the unit, away from the array
             dx, dy = (-1, 0) if c == 0 else (1, 0) if c == 9 else (0, -1) if r in (0, 1) else (0, 1)
@@ -388,18 +331,8 @@ for channel in channels:
     channel.finish()
 
 # output
-layout = db.Layout()
-layout.dbu = 0.001
-cell = layout.create_cell("unaband_core")
-for name, region in shapes.items():
-    if name in ("npc", "nsdm", "psdm"):
-        region = region.sized(200).sized(-200)
-    cell.shapes(layout.layer(*LAYERS[name])).insert(region.merged())
-for spec, text, x, y in labels:
-    cell.shapes(layout.layer(*spec)).insert(db.Text(text, x, y))
 check_grid(shapes)
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-layout.write(GDS)
+cell = draw.write(GDS, "unaband_core")
 
 # picture, marked as made here
 picture(GDS, PNG, 700, 800, "layout/core.py")

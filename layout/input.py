@@ -5,7 +5,7 @@ from collections import defaultdict
 
 import klayout.db as db
 
-from kit import LAYERS, SPACE, check_grid, check_spacing, cut_array, cut_at, grid, picture
+from kit import HEAD, LOW, Drawing, grid, picture
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 GDS = os.path.join(HERE, "..", "build", "layout", "unaband_input.gds")
@@ -14,29 +14,10 @@ PNG = os.path.join(HERE, "unaband_input.png")
 # All coordinates in nm, on the 5 nm grid. The cell is drawn with its rows along x and turned by
 # 90 degrees at the end, so that PIN's side (drawn at the top) becomes the left edge and the other
 # ports' side (drawn at the right) becomes the top edge.
-SD, OPEN = 330, 300            # contacted and bare source/drain lengths
-ENDCAP, HEAD, LOW = 130, 350, 1050
 X0 = 2000
 
-shapes = defaultdict(db.Region)
-wires = defaultdict(lambda: defaultdict(db.Region))
-labels = []
-
-
-def box(name, x0, y0, x1, y1, net=None):
-    shape = db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-    shapes[name].insert(shape)
-    if net and name in SPACE:
-        wires[name][net].insert(shape)
-
-
-def cuts(name, x0, y0, x1, y1):
-    for corners in cut_array(name, x0, y0, x1, y1):
-        box(name, *corners)
-
-
-def cut(name, x, y):
-    box(name, *cut_at(name, x, y))
+draw = Drawing()
+box, cuts, cut, labels = draw.box, draw.cuts, draw.cut, draw.labels
 
 
 # wiring: a channel holds one met2 track a net; met1 drops join the rows above and below it to
@@ -67,40 +48,19 @@ class Channel:
 
 # devices
 
-class Mos:
-    """Gates on one diffusion. parts alternate source/drain entries, (net, channel) or None for a
-    bare one, and gates, (length, net, head) with head "top", "bottom" or "low" (below "bottom")."""
+def stripe(part):
+    return part is None or len(part) == 2
 
-    def __init__(self, x, y, w, parts, implant, top=None):
-        self.y0, self.y1 = y, y + w
-        self.heads = {"top": top or self.y1 + HEAD, "bottom": y - HEAD, "low": y - LOW}
-        self.sd, self.gates = [], []
-        for part in parts:
-            if isinstance(part, tuple) and len(part) == 3:
-                self.gates.append((x, x + part[0], part[1], part[2]))
-                x += part[0]
-            else:
-                self.sd.append((x, x + (SD if part else OPEN), part))
-                x += SD if part else OPEN
-        self.x0, self.x1 = self.sd[0][0], x
-        box("diff", self.x0, self.y0, self.x1, self.y1)
-        box(implant, self.x0 - 125, self.y0 - 125, self.x1 + 125, self.y1 + 125)
-        for x0, x1, part in self.sd:
-            if part:
-                net, channel = part
-                cuts("licon", x0 + 80, self.y0 + 100, x1 - 80, self.y1 - 100)
-                box("li", x0 + 80, self.y0 + 20, x1 - 80, self.y1 - 20, net)
-                cuts("mcon", x0 + 80, self.y0 + 110, x1 - 80, self.y1 - 110)
-                box("met1", x0 + 20, self.y0 + 80, x1 - 20, self.y1 - 80, net)
-                channel.drop(net, (x0 + x1) // 2, self.y1 - 80 if channel.y[net] < self.y0 else self.y0 + 80)
-        for x0, x1, net, side in self.gates:
-            head = self.heads[side]
-            box("poly", x0, min(head - 165, self.y0 - ENDCAP), x1, max(head + 165, self.y1 + ENDCAP))
-            cuts("licon", x0 + 80, head - 85, x1 - 80, head + 85)
-            box("npc", x0 - 20, head - 185, x1 + 20, head + 185)
 
-    def gate(self, index):
-        return self.gates[index]
+def mos(x, y, w, parts, implant, top=None):
+    """A Mos whose source/drain parts are (net, channel) or None: each contacted one drops into its
+    channel."""
+    device = draw.mos(x, y, w, [part[0] if part and stripe(part) else part for part in parts], implant, top)
+    for (x0, x1, _), part in zip(device.sd, [part for part in parts if stripe(part)]):
+        if part:
+            net, channel = part
+            channel.drop(net, (x0 + x1) // 2, device.y1 - 80 if channel.y[net] < device.y0 else device.y0 + 80)
+    return device
 
 
 def head_bar(gates, y, net, channel, drops, reach=None):
@@ -156,7 +116,7 @@ def lanes_and_pads(channels, order, pads, taps, x_lane):
         box("met2", xs[net] - 200, y - 200, x_edge - 300, y + 200, net)
         cuts("via2", x_edge - 1700, y - 150, x_edge - 500, y + 150)
         box("met3", x_edge - 2000, y - 1000, x_edge, y + 1000, net)
-        labels.append((net, x_edge - 1000, y))
+        labels.append(((70, 5), net, x_edge - 1000, y))
     for net, x in xs.items():
         box("met1", x - 200, min(ys[net]) - 200, x + 200, max(ys[net]) + 200, net)
 
@@ -185,13 +145,13 @@ units = []
 x = X0
 for name in GROUP:
     gate_net = "VSS" if name == "dummy" else "ND"
-    units.append(Mos(x, y1, WIDTH[name], [("VSS", ch0), (16000, gate_net, "bottom"), (DRAIN[name], ch0)], "nsdm"))
+    units.append(mos(x, y1, WIDTH[name], [("VSS", ch0), (16000, gate_net, "bottom"), (DRAIN[name], ch0)], "nsdm"))
     x = units[-1].x1 + 400
-detector = Mos(x + 1000, y1, 2000, [("VSS", ch0), (16000, "ND", "bottom"), ("KN", ch0)], "nsdm")
+detector = mos(x + 1000, y1, 2000, [("VSS", ch0), (16000, "ND", "bottom"), ("KN", ch0)], "nsdm")
 for unit in (units[0], units[-1]):
-    head_bar([unit.gate(0)], y1 - HEAD, "VSS", ch0, [middle(unit.gate(0))])
-head_bar([u.gate(0) for u in units[1:-1]], y1 - HEAD, "ND", ch0, [middle(units[1].gate(0)), middle(units[4].gate(0))])
-head_bar([detector.gate(0)], y1 - HEAD, "ND", ch0, [middle(detector.gate(0))])
+    head_bar([unit.gates[0]], y1 - HEAD, "VSS", ch0, [middle(unit.gates[0])])
+head_bar([u.gates[0] for u in units[1:-1]], y1 - HEAD, "ND", ch0, [middle(units[1].gates[0]), middle(units[4].gates[0])])
+head_bar([detector.gates[0]], y1 - HEAD, "ND", ch0, [middle(detector.gates[0])])
 
 # row 3 first in x: the pfets set where row 2's devices go. The reference and the load are one
 # group of units, XPD at the third and eighth pair of ten so that both centroids meet.
@@ -203,26 +163,26 @@ for name in PAIRS:
     parts += [gate, drain, gate, ("VDD", ch3)]
 parts += [(1750, "VDD", "top"), ("VDD", ch3)]
 top3 = y3 + 5000 + HEAD
-group = Mos(X0, y3, 2000, parts, "psdm", top3)
-pull_up = Mos(group.x1 + 1000, y3, 2000, [("KN", ch2), (7000, "PG", "low"), ("VDD", ch3)], "psdm", top3)
+group = mos(X0, y3, 2000, parts, "psdm", top3)
+pull_up = mos(group.x1 + 1000, y3, 2000, [("KN", ch2), (7000, "PG", "low"), ("VDD", ch3)], "psdm", top3)
 parts = [("ND", ch2)]
 for k in range(4):
     parts += [(1000, "VSS", "top"), ("IBS" if k % 2 == 0 else "ND", ch2)]
-fold = Mos(pull_up.x1 + 1000, y3, 5000, parts, "psdm", top3)
+fold = mos(pull_up.x1 + 1000, y3, 5000, parts, "psdm", top3)
 x_filter = fold.x1 + 1500
 parts = [("PG", ch2)]
 for net in ("PR1", "PR2", "PR3", "PGF"):
     parts += [(15000, "VSS", "top"), (net, ch2)]
-filter_p = Mos(x_filter, y3, 420, parts, "psdm", top3)
+filter_p = mos(x_filter, y3, 420, parts, "psdm", top3)
 
 dummies = [g for g in group.gates if g[2] == "VDD"]
 for gate in dummies:
     head_bar([gate], top3, "VDD", ch3, [middle(gate)])
 loads = [g for g in group.gates if g[2] == "PGF"]
 head_bar(loads, y3 - HEAD, "PGF", ch2, [middle(loads[0]), middle(loads[-1])])
-references = [g for g in group.gates if g[2] == "PG"] + [pull_up.gate(0)]
-head_bar(references, y3 - LOW, "PG", ch2, [middle(references[0]), middle(pull_up.gate(0))])
-head_bar(fold.gates, top3, "VSS", ch3, [middle(fold.gate(0)), middle(fold.gate(3))])
+references = [g for g in group.gates if g[2] == "PG"] + [pull_up.gates[0]]
+head_bar(references, y3 - LOW, "PG", ch2, [middle(references[0]), middle(pull_up.gates[0])])
+head_bar(fold.gates, top3, "VSS", ch3, [middle(fold.gates[0]), middle(fold.gates[3])])
 head_bar(filter_p.gates, top3, "VSS", ch3, [middle(g) for g in filter_p.gates])
 
 # n-tap ring around row 3's well
@@ -241,27 +201,27 @@ top2 = y2 + 5000 + HEAD
 parts = [("PGF", ch2)]
 for _ in range(4):
     parts += [(10000, "VDD", "top"), ("PGF", ch2)]
-capacitor = Mos(X0, y2, 5000, parts, "nsdm", top2)
+capacitor = mos(X0, y2, 5000, parts, "nsdm", top2)
 head_bar(capacitor.gates, top2, "VDD", ch2, [middle(g) for g in capacitor.gates])
-kicker = Mos(fold.x0, y2, 1000, [("IBS", ch2), (1000, "KN", "top"), ("VDD", ch2)], "nsdm", top2)
-head_bar([kicker.gate(0)], top2, "KN", ch2, [kicker.x1 + 500], reach=kicker.x1 + 650)
+kicker = mos(fold.x0, y2, 1000, [("IBS", ch2), (1000, "KN", "top"), ("VDD", ch2)], "nsdm", top2)
+head_bar([kicker.gates[0]], top2, "KN", ch2, [kicker.x1 + 500], reach=kicker.x1 + 650)
 parts = [("PG", ch2)]
 for net in ("PR1", "PR2", "PR3", "PGF"):
     parts += [(15000, "VDD", "top"), (net, ch2)]
-filter_n = Mos(x_filter, y2, 420, parts, "nsdm", top2)
+filter_n = mos(x_filter, y2, 420, parts, "nsdm", top2)
 head_bar(filter_n.gates, top2, "VDD", ch2, [middle(g) for g in filter_n.gates])
 
 # row 4, under PIN's edge: M1 and the booster M3 beside the load's group, so that B stays short,
 # then the PIN sink M2 and the IBF diode on one gate line with the reference's series pair
 top4 = y4 + 10000 + HEAD
-common = Mos(X0 + 1000, y4, 2000, [("IBS", ch3), (500, "B", "bottom"), ("PIN", pin)], "nsdm", top4)
-head_bar([common.gate(0)], y4 - HEAD, "B", ch3, [common.x0 - 500], reach=common.x0 - 650)
-booster = Mos(common.x1 + 1200, y4, 10000, [("VSS", ch3), (300, "PIN", "top"), ("B", ch3), (300, "PIN", "top"),
+common = mos(X0 + 1000, y4, 2000, [("IBS", ch3), (500, "B", "bottom"), ("PIN", pin)], "nsdm", top4)
+head_bar([common.gates[0]], y4 - HEAD, "B", ch3, [common.x0 - 500], reach=common.x0 - 650)
+booster = mos(common.x1 + 1200, y4, 10000, [("VSS", ch3), (300, "PIN", "top"), ("B", ch3), (300, "PIN", "top"),
                                              ("VSS", ch3)], "nsdm", top4)
 head_bar(booster.gates, top4, "PIN", pin, [middle(g) for g in booster.gates])
-sink = Mos(booster.x1 + 1200, y4, 8000, [("PIN", pin), (16000, "IBF", "bottom"), ("VSS", ch3), (16000, "IBF", "bottom"),
+sink = mos(booster.x1 + 1200, y4, 8000, [("PIN", pin), (16000, "IBF", "bottom"), ("VSS", ch3), (16000, "IBF", "bottom"),
                                          ("IBF", ch3)], "nsdm", top4)
-series = Mos(sink.x1 + 1000, y4, 8000, [("PG", ch3), (16000, "IBF", "bottom"), None, (16000, "IBF", "bottom"),
+series = mos(sink.x1 + 1000, y4, 8000, [("PG", ch3), (16000, "IBF", "bottom"), None, (16000, "IBF", "bottom"),
                                         ("VSS", ch3)], "nsdm", top4)
 head_bar(sink.gates + series.gates, y4 - HEAD, "IBF", ch3, [middle(g) for g in sink.gates + series.gates])
 
@@ -281,34 +241,21 @@ x_pin = grid((min(pin.xs["PIN"]) + max(pin.xs["PIN"])) / 2)
 y_pin = pin.y["PIN"]
 cuts("via2", x_pin - 700, y_pin - 150, x_pin + 700, y_pin + 150)
 box("met3", x_pin - 1000, y_pin - 300, x_pin + 1000, y_pin + 1700, "PIN")
-labels.append(("PIN", x_pin, y_pin + 700))
+labels.append(((70, 5), "PIN", x_pin, y_pin + 700))
 
 
 # checks: no two nets closer than their metal's spacing, everything on the 5 nm grid
-check_spacing(wires)
-check_grid(shapes)
+draw.check()
 
 # output, turned so that PIN's side is the left edge, with the origin at the lower left
 turn = db.Trans(db.Trans.R90)
 bounds = db.Region()
-for region in shapes.values():
+for region in draw.shapes.values():
     bounds += region
 frame = bounds.transformed(turn).bbox()
 move = db.Trans(-frame.left, -frame.bottom) * turn
-layout = db.Layout()
-layout.dbu = 0.001
-cell = layout.create_cell("unaband_input")
-for name, region in shapes.items():
-    if name in ("npc", "nsdm", "psdm"):
-        region = region.sized(200).sized(-200)
-    cell.shapes(layout.layer(*LAYERS[name])).insert(region.merged().transformed(move))
-ports = {}
-for text, x, y in labels:
-    point = move * db.Point(x, y)
-    cell.shapes(layout.layer(70, 5)).insert(db.Text(text, point.x, point.y))
-    ports[text] = point
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-layout.write(GDS)
+cell = draw.write(GDS, "unaband_input", move)
+ports = {text: move * db.Point(x, y) for _, text, x, y in labels}
 
 # picture, marked as made here
 picture(GDS, PNG, 500, 900, "layout/input.py")
