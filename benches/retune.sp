@@ -17,7 +17,7 @@ IIN 0 pin dc 0
 .option method=gear
 
 * the top cell wired by hand, with ammeters on the bias outputs
-XBIAS vdd 0 pin0 pin1 pin2 b1 bf bs unaband_bias
+XBIAS vdd 0 pin0 pin1 pin2 b1 bf bs vdd vdd unaband_bias
 VIB1 b1 ib1 0
 VIBF bf ibf 0
 VIBS bs ibs 0

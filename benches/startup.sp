@@ -14,7 +14,7 @@ IIN 0 pin dc 0
 .option method=gear
 
 * the top cell wired by hand, with ammeters on the bias outputs and the copy
-XBIAS vdd 0 tune0 tune1 tune2 b1 bf bs unaband_bias
+XBIAS vdd 0 tune0 tune1 tune2 b1 bf bs vdd vdd unaband_bias
 VIB1 b1 ib1 0
 VIBF bf ibf 0
 VIBS bs ibs 0

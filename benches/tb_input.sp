@@ -11,7 +11,7 @@ EMID vmid 0 vdd 0 0.5
 ET0 tune0 0 vdd 0 {tune - 2*floor(tune/2)}
 ET1 tune1 0 vdd 0 {floor(tune/2) - 2*floor(tune/4)}
 ET2 tune2 0 vdd 0 {floor(tune/4)}
-XBIAS vdd 0 tune0 tune1 tune2 b1 bf bs unaband_bias
+XBIAS vdd 0 tune0 tune1 tune2 b1 bf bs vdd vdd unaband_bias
 VIB1 b1 ib1 0
 VIBF bf ibf 0
 VIBS bs ibs 0

@@ -11,6 +11,11 @@ Tolerances (stated here, and in doc/measure.md):
       definitions evaluated on the analytic response: fine (100/decade) and dense (1000/decade)
       grids f0, Q, H0 within 1e-6; coarse grid f0 within 0.01 %, Q within 0.1 %, H0 within 0.05 %
       (the method reaches about 2e-5, 2.2e-4 and 1e-4 there).
+  ac4, two ideal second-order sections (Q 2.5 or unequal, one or two peaks) or one section,
+      on 100 and 10 points a decade: fc, bw, gain_fc within 1e-6 relative, attenuations within
+      1e-5 dB (1/|H|^2 of such a filter is P(f^2)/f^4 with P of degree four, which the five-point
+      interpolant holds exactly). With extra poles at 10 fc and 15 fc and a low corner at fc/8:
+      the same at 100 points a decade, 5e-4 and 0.005 dB at 20.
   thd, sums of harmonics on non-uniform time grids with a start-up ring before t_start:
       fundamental within 1e-4 relative; each HDk and the THD within 0.0005 percentage points
       on grids of 40 points a period or more (before jitter), 0.002 points on 20..60.
@@ -284,7 +289,7 @@ def test_ac_one_dead_code_gives_nothing():
         M.ac_figures(blocks)
 
 
-@pytest.mark.parametrize("change,fragment", [
+STRUCTURE_CHANGES = [
     (lambda b: b[:7], "7 blocks, expected 8"),
     (lambda b: b + b[:1], "9 blocks, expected 8"),
     (lambda b: [b[1], b[0]] + b[2:], "block 1 has code 1, expected 0"),
@@ -295,7 +300,10 @@ def test_ac_one_dead_code_gives_nothing():
     (lambda b: b[:2] + [np.column_stack([b[2][:, 0], np.full(len(b[2]), 2.5), b[2][:, 2:]])] + b[3:],
      "code 2.5 is not an integer"),
     (lambda b: [np.vstack([np.r_[0.0, x[0, 1:]], x[1:]]) for x in b], "frequency must be positive"),
-])
+]
+
+
+@pytest.mark.parametrize("change,fragment", STRUCTURE_CHANGES)
 def test_ac_structure_refusals(change, fragment):
     freqs, _ = GRIDS["coarse"]
     blocks = ac_blocks(freqs, G.f0_spread(), 2.5, 0.5)
@@ -310,6 +318,152 @@ def test_ac_peak_at_sweep_end():
     f = np.array(G.log_grid(1e6, 1e8, 20))
     with pytest.raises(M.Refused, match="no peak inside the sweep"):
         M.measure_bandpass(f, bandpass(f, 200e3, 2.5, 0.5))
+
+
+# ------------------------------------------------------------------------------------------
+# ac4 on arrays
+
+AC4_NAMES = ([f"fc_code{j}_khz" for j in range(8)] + ["bw", "gain_fc", "att_db"] * 8
+             + ["fc_tune3_khz", "fc_tune_ratio", "att_low_tune3_db", "att_high_tune3_db",
+                "att_tune3_db"])
+TOL_ATT_DB = 1e-5
+TOL_AC4_REAL = {100: (1e-6, 1e-6, 1e-6, 1e-5), 20: (5e-4, 5e-4, 5e-4, 5e-3)}  # fc, bw, gain, dB
+AC4_GRIDS = {"bench": G.log_grid(*G.AC4_GRID), "coarse": G.log_grid(1e3, 100e6, 10)}
+
+
+def stagger(f, fc, **kw):
+    """generate.stagger_pair (the cases' own reference) on an array of frequencies."""
+    f = np.asarray(f, dtype=float)
+    return np.array(G.stagger_pair([float(x) for x in f], fc, **kw), dtype=complex)
+
+
+def measure4(freqs, fc, **kw):
+    f = q9(freqs)
+    return M.measure_bandpass4(f, q9(stagger(f, fc, **kw)))
+
+
+def ac4_blocks(freqs, fcs, **kw):
+    f = q9(freqs)
+    return [np.column_stack([f, np.full(len(f), float(j)), h.real, h.imag])
+            for j, h in ((j, q9(stagger(f, fc, **kw))) for j, fc in enumerate(fcs))]
+
+
+def split_ac4(figs):
+    """fc (Hz) per code, (bw, gain_fc, att_db) per code, and the five TUNE=3 figures."""
+    assert [n for n, _ in figs] == AC4_NAMES
+    v = [x for _, x in figs]
+    return [x * 1e3 for x in v[:8]], [tuple(v[8 + 3 * j:11 + 3 * j]) for j in range(8)], v[32:]
+
+
+@pytest.mark.parametrize("grid", ["bench", "coarse"])
+@pytest.mark.parametrize("error", [-0.13, -0.06, 0.0, 0.06, 0.13])
+def test_ac4_known_stagger(error, grid):
+    """The stagger's analytic figures (generate.stagger_truth), one or two peaks, fc between grid
+    points."""
+    fc = 123.4e3
+    alpha = G.ALPHA * math.sqrt(1 + error)
+    r = measure4(AC4_GRIDS[grid], fc, alpha=alpha, h0=1.1, sign=-1.0)
+    bw, gain, att = G.stagger_truth(alpha, 1.1)
+    assert rel(r["fc"], fc) < TOL_IDEAL and rel(r["bw"], bw) < TOL_IDEAL
+    assert rel(r["gain_fc"], gain) < TOL_IDEAL
+    assert abs(r["att_low_db"] - att) < TOL_ATT_DB and abs(r["att_high_db"] - att) < TOL_ATT_DB
+    assert r["att_db"] == min(r["att_low_db"], r["att_high_db"])
+    # the tolerance tells the geometric mean from the arithmetic one
+    assert r["fl"] < fc < r["fh"] and rel((r["fl"] + r["fh"]) / 2, fc) > 0.01
+
+
+def test_ac4_second_order_section():
+    """One section is a special case: fc = f0, bw = 1/Q, gain_fc = H0, att = 10 log10(1 + 2.25 Q^2)."""
+    f = q9(AC4_GRIDS["bench"])
+    r = M.measure_bandpass4(f, q9(bandpass(f, 211e3, 2.5, 0.6)))
+    att = 10 * math.log10(1 + 2.25 * 2.5 ** 2)
+    assert rel(r["fc"], 211e3) < TOL_IDEAL and rel(r["bw"], 1 / 2.5) < TOL_IDEAL
+    assert rel(r["gain_fc"], 0.6) < TOL_IDEAL and rel(r["peak"], 0.6) < TOL_IDEAL
+    assert abs(r["att_low_db"] - att) < TOL_ATT_DB and abs(r["att_high_db"] - att) < TOL_ATT_DB
+
+
+@pytest.mark.parametrize("case", ["low_worse", "high_worse"])
+def test_ac4_worst_side(case):
+    q_low, q_high = G.LOPSIDED[case]
+    fc = 97.5e3
+    r = measure4(AC4_GRIDS["bench"], fc, q_low=q_low, q_high=q_high)
+    t = G.reference4(lambda x: G.stagger_pair(x, fc, q_low=q_low, q_high=q_high), fc)
+    assert rel(r["fc"], t[0]) < TOL_IDEAL and rel(r["bw"], t[1]) < TOL_IDEAL
+    assert rel(r["gain_fc"], t[2]) < TOL_IDEAL
+    assert abs(r["att_low_db"] - t[3]) < TOL_ATT_DB and abs(r["att_high_db"] - t[4]) < TOL_ATT_DB
+    low, high = r["att_low_db"], r["att_high_db"]
+    assert abs(low - high) > 1.0
+    assert r["att_db"] == (low if case == "low_worse" else high) == min(low, high)
+
+
+@pytest.mark.parametrize("ppd", [100, 20])
+def test_ac4_realistic(ppd):
+    """Extra poles at 10 fc and 15 fc and a low corner at fc/8, against the definitions on the
+    analytic response."""
+    tf, tb, tg, ta = TOL_AC4_REAL[ppd]
+    freqs = G.log_grid(10e3, 10e6, ppd)
+    for frac in (0.0, 0.3, 0.7):
+        fc = 150e3 * 10 ** (frac / ppd)
+        r = measure4(freqs, fc, extra="realistic")
+        t = G.reference4(lambda x: G.stagger_pair(x, fc, extra="realistic"), fc)
+        assert rel(r["fc"], t[0]) < tf and rel(r["bw"], t[1]) < tb and rel(r["gain_fc"], t[2]) < tg
+        assert abs(r["att_low_db"] - t[3]) < ta and abs(r["att_high_db"] - t[4]) < ta
+
+
+@pytest.mark.parametrize("grid,alpha,fc,fragment", [
+    ("bench", 1.6, 200e3, None),                 # the peaks 2.3 dB above fc: one band
+    ("bench", 1.8, 200e3, "two passbands (|H| falls below peak/sqrt(2) between"),
+    ("coarse", 1.71, 112.2e3, None),             # 2.98 dB
+    ("coarse", 1.72, 112.2e3, "two passbands (|H| falls below peak/sqrt(2) near 112"),   # 3.03 dB
+])
+def test_ac4_two_passbands(grid, alpha, fc, fragment):
+    """Sections far apart dip between their peaks; a dip below the -3 dB level is refused,
+    on the grid or (on the coarse grid, fc between two points) between grid points."""
+    if fragment:
+        with pytest.raises(M.Refused, match=re.escape(fragment)):
+            measure4(AC4_GRIDS[grid], fc, alpha=alpha)
+        return
+    r = measure4(AC4_GRIDS[grid], fc, alpha=alpha)
+    bw, gain, att = G.stagger_truth(alpha)
+    assert rel(r["fc"], fc) < TOL_IDEAL and rel(r["bw"], bw) < TOL_IDEAL
+    assert rel(r["gain_fc"], gain) < TOL_IDEAL and abs(r["att_db"] - att) < TOL_ATT_DB
+
+
+@pytest.mark.parametrize("grid,fragment", [
+    ((120e3, 10e6, 100), "the lower -3 dB edge is outside the sweep"),
+    ((10e3, 180e3, 100), "the upper -3 dB edge is outside the sweep"),
+    ((80e3, 10e6, 100), "fc/2 = 75000 Hz is outside the sweep"),
+    ((10e3, 250e3, 100), "2 fc = 300000 Hz is outside the sweep"),
+    ((160e3, 10e6, 100), "no peak inside the sweep (|H| is largest at the low end"),
+])
+def test_ac4_outside_sweep(grid, fragment):
+    with pytest.raises(M.Refused, match=re.escape(fragment)):
+        measure4(G.log_grid(*grid), 150e3)
+
+
+@pytest.mark.parametrize("end", ["low", "high"])
+def test_ac4_figures_at_the_ends_of_the_sweep(end):
+    """fc/2 (or 2 fc) in the first (or last) interval of the sweep: the five points at that end."""
+    fc = 150e3
+    ks = range(60) if end == "low" else range(-59, 1)
+    edge = fc / 2 * 0.97 if end == "low" else 2 * fc * 1.03
+    r = measure4(sorted(edge * 10 ** (k / 20) for k in ks), fc)
+    _, _, att = G.stagger_truth()
+    assert abs(r["att_low_db"] - att) < TOL_ATT_DB and abs(r["att_high_db"] - att) < TOL_ATT_DB
+
+
+@pytest.mark.parametrize("change,fragment", STRUCTURE_CHANGES)
+def test_ac4_structure_refusals(change, fragment):
+    blocks = ac4_blocks(AC4_GRIDS["coarse"], G.fc_spread())
+    with pytest.raises(M.Refused, match=re.escape(fragment)):
+        M.ac4_figures(change(blocks))
+
+
+def test_ac4_one_bad_code_gives_nothing():
+    blocks = ac4_blocks(AC4_GRIDS["bench"], G.fc_spread())
+    blocks[5] = ac4_blocks(AC4_GRIDS["bench"], G.fc_spread(), alpha=1.8)[5]
+    with pytest.raises(M.Refused, match=re.escape("ac4.dat: code 5: two passbands")):
+        M.ac4_figures(blocks)
 
 
 # ------------------------------------------------------------------------------------------
@@ -706,6 +860,61 @@ def test_cli_ac(case):
     assert all(rel(a, b) < TOL_CLI for (_, a), (_, b) in zip(figures(p), direct))
 
 
+@pytest.mark.parametrize("case", case_dirs("ac4"))
+def test_cli_ac4(case):
+    d = os.path.join(CASES, "ac4", case)
+    p = run_cli("ac4", d)
+    fc, per_code, tune3 = split_ac4(figures(p))
+    truth = np.loadtxt(os.path.join(d, "expected.txt"), comments="#")
+    tf, tb, tg, ta = TOL_AC4_REAL[100]
+    for j in range(8):
+        code, fc_true, bw, gain, att_low, att_high = truth[j]
+        assert code == j
+        assert rel(fc[j], fc_true) < tf + TOL_CLI, (j, fc[j], fc_true)
+        assert rel(per_code[j][0], bw) < tb + TOL_CLI, (j, per_code[j][0], bw)
+        assert rel(per_code[j][1], gain) < tg + TOL_CLI, (j, per_code[j][1], gain)
+        assert abs(per_code[j][2] - min(att_low, att_high)) < ta + 1e-5, (j, per_code[j][2])
+    _, _, _, att_low, att_high = truth[3, 1:]
+    assert rel(tune3[0] * 1e3, fc[3]) < TOL_CLI and rel(tune3[1], fc[7] / fc[0]) < TOL_CLI
+    assert abs(tune3[2] - att_low) < ta + 1e-5 and abs(tune3[3] - att_high) < ta + 1e-5
+    assert tune3[4] == per_code[3][2] == min(tune3[2], tune3[3])
+    if case in G.LOPSIDED:
+        assert tune3[4] == (tune3[2] if case == "low_worse" else tune3[3])
+        assert abs(tune3[2] - tune3[3]) > 1.0
+    # the functions on the same file give the same figures
+    direct = M.ac4_figures(M.read_wrdata(d, "ac4.dat", 4))
+    assert [n for n, _ in direct] == AC4_NAMES
+    assert all(abs(a - b) <= TOL_CLI * abs(b) + 1e-6 for (_, a), (_, b) in zip(figures(p), direct))
+
+
+def test_cli_ac4_signoff_dir_default():
+    d = os.path.join(CASES, "ac4", "stagger")
+    assert figures(run_cli("ac4", env={"SIGNOFF_DIR": d})) == figures(run_cli("ac4", d))
+
+
+# The garbled classes of ac.dat that the shared parser and structure checks refuse, with the
+# same message for ac4.dat
+AC4_SHARED_GARBLED = [
+    "ac_empty", "ac_nan", "ac_inf", "ac_truncated", "ac_short_line", "ac_unsorted",
+    "ac_duplicate", "ac_columns", "ac_missing_code", "ac_code_order", "ac_repeated_code",
+    "ac_appended_twice", "ac_code_not_constant", "ac_few_rows", "ac_no_header", "ac_blank_line",
+    "ac_mixed_line",
+]
+
+
+@pytest.mark.parametrize("case", AC4_SHARED_GARBLED)
+def test_ac4_shared_garbled(tmp_path, capsys, case):
+    src = os.path.join(CASES, "garbled", case)
+    shutil.copyfile(os.path.join(src, "ac.dat"), tmp_path / "ac4.dat")
+    message = read_pairs(os.path.join(src, "expect.txt"))["message"]
+    assert M.main(["ac4", str(tmp_path)]) == 2
+    out, err = capsys.readouterr()
+    assert out == ""
+    lines = err.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("measure: refused: ac4.dat: "), err
+    assert message in lines[0], (message, lines[0])
+
+
 THD_TOL = {"basic": 5e-4, "low": 5e-4, "coarse_grid": 2e-3}   # percentage points
 
 
@@ -757,7 +966,9 @@ REQUIRED_GARBLED = {
     "thd_fund_off", "thd_hd2_not_halving", "thd_time_not_increasing", "noise_band_not_covered",
     "startup_short", "startup_scale_unknown", "startup_scale_zero", "startup_scale_negative",
     "startup_no_current", "startup_short_row", "startup_name_repeated", "startup_name_not_plain",
-    "startup_late_start", "startup_window_reversed", "startup_i0_zero",
+    "startup_late_start", "startup_window_reversed", "startup_i0_zero", "ac4_missing",
+    "ac4_missing_code", "ac4_code_order", "ac4_nan", "ac4_two_passbands", "ac4_low_edge_outside",
+    "ac4_half_fc_outside", "ac4_high_edge_outside", "ac4_double_fc_outside",
 }
 
 
@@ -774,12 +985,13 @@ def test_cli_garbled(case):
 
 @pytest.mark.parametrize("mode,files", [
     ("ac", ["ac.dat"]),
+    ("ac4", ["ac4.dat"]),
     ("thd", ["thd.dat", "thd_half.dat", "thd_meta.txt"]),
     ("noise", ["noise.dat", "noise_meta.txt"]),
     ("startup", ["startup.dat", "startup_meta.txt"]),
 ])
 def test_cli_zero_byte_files(tmp_path, mode, files):
-    src = {"ac": "ac/ideal_coarse_a", "thd": "thd/basic", "noise": "noise/flat",
+    src = {"ac": "ac/ideal_coarse_a", "ac4": "ac4/stagger", "thd": "thd/basic", "noise": "noise/flat",
            "startup": "startup/settling"}[mode]
     for empty in files:
         d = tmp_path / ("case_" + empty.replace(".", "_"))

@@ -2,7 +2,7 @@
 
 Run from the project root as a bench's post-script:
 
-    python3 -m unaband.measure MODE [DIR]        MODE: ac | thd | noise | startup | sweep
+    python3 -m unaband.measure MODE [DIR]        MODE: ac | ac4 | thd | noise | startup | sweep
 
 DIR defaults to $SIGNOFF_DIR. Figures go to stdout as lines `name = value`, exit 0. Any refusal
 prints one line `measure: refused: ...` on stderr, nothing on stdout, and exits 2: the sign-off
@@ -22,7 +22,8 @@ import numpy as np
 
 __all__ = [
     "Refused", "parse_wrdata", "parse_meta", "read_wrdata", "read_meta",
-    "measure_bandpass", "ac_figures", "harmonics", "thd_figures", "noise_figures",
+    "measure_bandpass", "ac_figures", "measure_bandpass4", "ac4_figures", "harmonics",
+    "thd_figures", "noise_figures",
     "startup_figures", "sweep_thd_name", "sweep_figures", "measure_dir", "format_value", "main",
 ]
 
@@ -38,8 +39,8 @@ FINAL_RANGE = (0.5, 2.0)    # start-up: a final current outside this x its nomin
 PLAIN_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*\Z")   # a start-up current's name, part of a figure's
 SWEEP_LEVELS = (1.0, 2.0)   # THD levels (%) whose input amplitude the sweep reports
 SWEEP_MIN_POINTS = 3        # amplitudes in a THD sweep
-MODES = ("ac", "thd", "noise", "startup", "sweep")
-USAGE = ("usage: python3 -m unaband.measure {ac|thd|noise|startup|sweep} [DIR] "
+MODES = ("ac", "ac4", "thd", "noise", "startup", "sweep")
+USAGE = ("usage: python3 -m unaband.measure {ac|ac4|thd|noise|startup|sweep} [DIR] "
          "(DIR defaults to $SIGNOFF_DIR)")
 
 
@@ -347,6 +348,24 @@ def _crossing(f, mag, lo, hi, level):
     return est
 
 
+def _grid_peak(freq, h, name):
+    """(f, |H|, index of the largest |H|) of a sweep. Refuses fewer than 3 points, |H| zero
+    everywhere, and a maximum at either end of the sweep ("no peak inside the sweep")."""
+    f = _axis(freq, name, "frequency", positive=True)
+    n = len(f)
+    if n < 3:
+        raise Refused(f"{name}: {n} points, too few for a peak")
+    mag = np.abs(_values(h, n, name, "H")).astype(float)
+    k = int(np.argmax(mag))
+    if mag[k] <= 0:
+        raise Refused(f"{name}: no peak inside the sweep (|H| is zero everywhere)")
+    if k == 0 or k == n - 1:
+        end = "low" if k == 0 else "high"
+        raise Refused(f"{name}: no peak inside the sweep (|H| is largest at the {end} end, "
+                      f"{f[k]:.6g} Hz)")
+    return f, mag, k
+
+
 def measure_bandpass(freq, h, name="ac"):
     """f0, H0, Q of one bandpass response.
 
@@ -356,18 +375,7 @@ def measure_bandpass(freq, h, name="ac"):
     Returns a dict with f0, h0, q, fl, fh. Refuses a peak at an end of the sweep or a -3 dB
     point outside it ("no peak inside the sweep").
     """
-    f = _axis(freq, name, "frequency", positive=True)
-    if len(f) < 3:
-        raise Refused(f"{name}: {len(f)} points, too few for a peak")
-    mag = np.abs(_values(h, len(f), name, "H")).astype(float)
-    k = int(np.argmax(mag))
-    n = len(f)
-    if mag[k] <= 0:
-        raise Refused(f"{name}: no peak inside the sweep (|H| is zero everywhere)")
-    if k == 0 or k == n - 1:
-        end = "low" if k == 0 else "high"
-        raise Refused(f"{name}: no peak inside the sweep (|H| is largest at the {end} end, "
-                      f"{f[k]:.6g} Hz)")
+    f, mag, k = _grid_peak(freq, h, name)
     f0, h0 = _refine_peak(f, mag, k)
     level = h0 / math.sqrt(2.0)
     if mag[k] <= level:
@@ -392,9 +400,10 @@ def measure_bandpass(freq, h, name="ac"):
     return res
 
 
-def ac_figures(blocks, name="ac.dat"):
-    """Figures of mode ac from the blocks of ac.dat (each a (names, rows) pair or a rows array,
-    rows = frequency, code, Re H, Im H). Every code must measure, or nothing is returned."""
+def _ac_rows(blocks, name):
+    """The rows of the 8 blocks of an AC file (each a (names, rows) pair or a rows array, rows =
+    frequency, code, Re H, Im H), checked for their structure: codes 0..7 in order, each block
+    one constant integer code, enough rows, frequency positive and rising."""
     rows = [b[1] if isinstance(b, tuple) else np.asarray(b, dtype=float) for b in blocks]
     if len(rows) != N_CODES:
         raise Refused(f"{name}: {len(rows)} blocks, expected {N_CODES} (one per TUNE code 0..7, in order)")
@@ -414,19 +423,192 @@ def ac_figures(blocks, name="ac.dat"):
             raise Refused(f"{name}: block {j + 1} has code {int(round(c[0]))}, expected {j} "
                           f"(codes 0..7, each once, in order)")
         _axis(d[:, 0], f"{name}: code {j}", "frequency", positive=True)
+    return rows
+
+
+def _each_code(rows, measure, name):
+    """measure(freq, h, label) on every code; a refusal of any code refuses them all, naming up
+    to three."""
     res, errors = [], []
     for j, d in enumerate(rows):
         try:
-            res.append(measure_bandpass(d[:, 0], d[:, 2] + 1j * d[:, 3], f"code {j}"))
+            res.append(measure(d[:, 0], d[:, 2] + 1j * d[:, 3], f"code {j}"))
         except Refused as e:
             errors.append(str(e))
     if errors:
         more = f"; and {len(errors) - 3} more codes" if len(errors) > 3 else ""
         raise Refused(f"{name}: " + "; ".join(errors[:3]) + more)
+    return res
+
+
+def ac_figures(blocks, name="ac.dat"):
+    """Figures of mode ac from the blocks of ac.dat (each a (names, rows) pair or a rows array,
+    rows = frequency, code, Re H, Im H). Every code must measure, or nothing is returned."""
+    res = _each_code(_ac_rows(blocks, name), measure_bandpass, name)
     figs = [(f"f0_code{j}_khz", r["f0"] / 1e3) for j, r in enumerate(res)]
     for r in res:
         figs += [("q", r["q"]), ("h0", r["h0"])]
     figs += [("f0_tune3_khz", res[3]["f0"] / 1e3), ("tune_ratio", res[7]["f0"] / res[0]["f0"])]
+    return figs
+
+
+# ---------------------------------------------------------------------------------------------
+# AC4: fc, bandwidth, gain at fc and attenuation of the fourth-order (stagger-tuned) response
+
+PEAK_STEPS = 16             # slope samples a grid interval in the fourth-order peak search
+
+
+def _five_point(f, mag, i, upper_first=False):
+    """The interpolant of 1/|H|^2 (see _Interp) through five grid points about the interval
+    [f[i], f[i+1]], as P(f^2)/f^4: exact for any bandpass of order four or less. Of the two
+    stencils i-2..i+2 and i-1..i+3 the first that fits the grid is taken (i-1..i+3 first if
+    upper_first), else the five points at that end of the grid; None if the grid has fewer
+    than five points or no stencil gives a finite interpolant."""
+    n = len(f)
+    stencils = [list(range(i - 2, i + 3)), list(range(i - 1, i + 4))]
+    if upper_first:
+        stencils.reverse()
+    end = min(max(i - 2, 0), n - 5)
+    stencils.append(list(range(end, end + 5)))
+    for idx in stencils:
+        if idx[0] >= 0 and idx[-1] < n:
+            it = _Interp(f, mag, np.asarray(idx), f[i])
+            if it.ok:
+                return it
+    return None
+
+
+def _magnitude_at(f, mag, x):
+    """|H| at frequency x (f[0] <= x <= f[-1]) from the grid: the five-point interpolant
+    (_five_point) of the interval holding x, the stencil centred nearer x; else linear in ln f
+    and ln |H| between the two grid points."""
+    n = len(f)
+    i = min(max(int(np.searchsorted(f, x, side="right")) - 1, 0), n - 2)
+    if x == f[i]:
+        return float(mag[i])
+    with np.errstate(all="ignore"):
+        it = _five_point(f, mag, i, upper_first=x * x > f[i] * f[i + 1])
+        if it is not None:
+            g = it.g((x / f[i]) ** 2)
+            if math.isfinite(g) and g > 0:
+                return 1.0 / math.sqrt(g)
+        if mag[i] > 0 and mag[i + 1] > 0:
+            w = math.log(x / f[i]) / math.log(f[i + 1] / f[i])
+            return math.exp(math.log(mag[i]) + w * (math.log(mag[i + 1]) - math.log(mag[i])))
+    return float(mag[i] + (mag[i + 1] - mag[i]) * (x - f[i]) / (f[i + 1] - f[i]))
+
+
+def _interval_extremes(f, mag, i):
+    """The least and the greatest |H| over [f[i], f[i+1]], each as (frequency, |H|).
+
+    Between the grid points |H| is the five-point interpolant (_five_point); its slope is
+    sampled at PEAK_STEPS sub-steps and every change of sign bisected, so two extremes inside
+    one interval are both found. Without a five-point stencil, the grid values.
+    """
+    ends = [(float(f[i]), float(mag[i])), (float(f[i + 1]), float(mag[i + 1]))]
+    least, greatest = min(ends, key=lambda p: p[1]), max(ends, key=lambda p: p[1])
+    with np.errstate(all="ignore"):
+        it = _five_point(f, mag, i)
+        if it is None:
+            return least, greatest
+        ys = np.linspace(1.0, (f[i + 1] / f[i]) ** 2, PEAK_STEPS + 1)
+        slopes = [it.slope_sign(float(y)) for y in ys]
+        for j in range(PEAK_STEPS):
+            rising = slopes[j + 1] > 0
+            if (slopes[j] > 0) == rising:
+                continue
+            y = _bisect(it.slope_sign, float(ys[j]), float(ys[j + 1]))
+            g = it.g(y)
+            if not (math.isfinite(g) and g > 0):
+                continue
+            point = (float(f[i]) * math.sqrt(y), 1.0 / math.sqrt(g))
+            if rising and point[1] > greatest[1]:
+                greatest = point
+            elif not rising and point[1] < least[1]:
+                least = point
+    return least, greatest
+
+
+def measure_bandpass4(freq, h, name="ac4"):
+    """fc, bandwidth, gain at fc and attenuation of one fourth-order bandpass response.
+
+    freq: frequencies in Hz, strictly increasing; h: complex H (or |H|) at those frequencies.
+    The peak is the maximum of |H| over every grid interval within 3 dB of the grid's maximum,
+    between grid points from the interpolant of measure_bandpass (_interval_extremes). fl and
+    fh are the outermost crossings of peak/sqrt(2), which must bound one connected band, on the
+    grid and between its points. fc = sqrt(fl*fh), bw = (fh - fl)/fc, gain_fc = |H(fc)|,
+    att_low_db and att_high_db the peak over |H(fc/2)| and |H(2 fc)| in dB, and att_db the
+    lesser of the two. Refuses a peak or an edge outside the sweep, a dip below the level
+    inside the band ("two passbands"), and fc/2 or 2 fc outside the sweep.
+    """
+    f, mag, k = _grid_peak(freq, h, name)
+    n = len(f)
+
+    # peak: every interval within 3 dB of the grid's maximum
+    cut = mag[k] / math.sqrt(2.0)
+    extremes = {i: _interval_extremes(f, mag, i) for i in range(n - 1)
+                if max(mag[i], mag[i + 1]) > cut}
+    f_peak, peak = max((e[1] for e in extremes.values()), key=lambda p: p[1])
+    level = peak / math.sqrt(2.0)
+
+    # one band above the -3 dB level, on the grid and between its points
+    above = np.nonzero(mag > level)[0]
+    if len(above) == 0:
+        raise Refused(f"{name}: the sweep is too coarse for this peak (no point above the -3 dB "
+                      f"level near {f_peak:.6g} Hz)")
+    gaps = np.nonzero(np.diff(above) > 1)[0]
+    if len(gaps):
+        g = int(gaps[0])
+        raise Refused(f"{name}: two passbands (|H| falls below peak/sqrt(2) between "
+                      f"{f[above[g]]:.6g} and {f[above[g + 1]]:.6g} Hz)")
+    for i in range(int(above[0]), int(above[-1])):
+        f_dip, dip = extremes[i][0]
+        if dip <= level:
+            raise Refused(f"{name}: two passbands (|H| falls below peak/sqrt(2) near "
+                          f"{f_dip:.6g} Hz, between grid points)")
+    a, b = int(above[0]) - 1, int(above[-1]) + 1
+    if a < 0:
+        raise Refused(f"{name}: the lower -3 dB edge is outside the sweep (|H| is above "
+                      f"peak/sqrt(2) at its first point, {f[0]:.6g} Hz)")
+    if b > n - 1:
+        raise Refused(f"{name}: the upper -3 dB edge is outside the sweep (|H| is above "
+                      f"peak/sqrt(2) at its last point, {f[-1]:.6g} Hz)")
+    fl = _crossing(f, mag, a, a + 1, level)
+    fh = _crossing(f, mag, b - 1, b, level)
+    if not fl < fh:
+        raise Refused(f"{name}: -3 dB edges {fl:.6g} and {fh:.6g} Hz are not in order")
+
+    # figures at fc, fc/2 and 2 fc
+    fc = math.sqrt(fl * fh)
+    for where, x in (("fc/2", fc / 2), ("2 fc", 2 * fc)):
+        if not f[0] <= x <= f[-1]:
+            raise Refused(f"{name}: {where} = {x:.6g} Hz is outside the sweep "
+                          f"({f[0]:.6g}..{f[-1]:.6g} Hz)")
+    gain_fc = _magnitude_at(f, mag, fc)
+    low, high = _magnitude_at(f, mag, fc / 2), _magnitude_at(f, mag, 2 * fc)
+    if not (gain_fc > 0 and low > 0 and high > 0):
+        raise Refused(f"{name}: |H| is zero at fc, fc/2 or 2 fc")
+    att_low = 20 * math.log10(peak / low)
+    att_high = 20 * math.log10(peak / high)
+    res = {"peak": peak, "f_peak": f_peak, "fl": fl, "fh": fh, "fc": fc, "bw": (fh - fl) / fc,
+           "gain_fc": gain_fc, "att_low_db": att_low, "att_high_db": att_high,
+           "att_db": min(att_low, att_high)}
+    if not all(math.isfinite(v) for v in res.values()):
+        raise Refused(f"{name}: non-finite result {res}")
+    return res
+
+
+def ac4_figures(blocks, name="ac4.dat"):
+    """Figures of mode ac4 from the blocks of ac4.dat (laid out as ac.dat). Every code must
+    measure, or nothing is returned."""
+    res = _each_code(_ac_rows(blocks, name), measure_bandpass4, name)
+    figs = [(f"fc_code{j}_khz", r["fc"] / 1e3) for j, r in enumerate(res)]
+    for r in res:
+        figs += [("bw", r["bw"]), ("gain_fc", r["gain_fc"]), ("att_db", r["att_db"])]
+    tune3 = res[3]
+    figs += [("fc_tune3_khz", tune3["fc"] / 1e3), ("fc_tune_ratio", res[7]["fc"] / res[0]["fc"]),
+             ("att_low_tune3_db", tune3["att_low_db"]), ("att_high_tune3_db", tune3["att_high_db"]),
+             ("att_tune3_db", tune3["att_db"])]
     return figs
 
 
@@ -711,6 +893,10 @@ def _ac_dir(d, notes):
     return ac_figures(read_wrdata(d, "ac.dat", 4), "ac.dat")
 
 
+def _ac4_dir(d, notes):
+    return ac4_figures(read_wrdata(d, "ac4.dat", 4), "ac4.dat")
+
+
 def _thd_dir(d, notes):
     meta = read_meta(d, "thd_meta.txt", ("f0_hz", "amp_a", "h0", "t_start"))
     full = _one_block(read_wrdata(d, "thd.dat", 2), "thd.dat")
@@ -741,8 +927,8 @@ def _sweep_dir(d, notes):
     return sweep_figures(blocks, meta["f0_hz"], meta["h0"], meta["t_start"], noise[:, 0], noise[:, 1])
 
 
-_MODES = {"ac": _ac_dir, "thd": _thd_dir, "noise": _noise_dir, "startup": _startup_dir,
-          "sweep": _sweep_dir}
+_MODES = {"ac": _ac_dir, "ac4": _ac4_dir, "thd": _thd_dir, "noise": _noise_dir,
+          "startup": _startup_dir, "sweep": _sweep_dir}
 
 
 def measure_dir(mode, directory, notes=None):

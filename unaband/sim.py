@@ -1,8 +1,8 @@
-"""Run UNABAND's system benches in plain ngspice at one condition and print the five figures.
+"""Run UNABAND's system benches in plain ngspice at one condition and print their figures.
 
 The netlists are the schematics, with the transducer at PIN and the input stage.
 
-    python3 -m unaband.sim --corner ss --temp -40 --vdd 1.62 --tune 7 [--out build/sim]
+    python3 -m unaband.sim --corner ss --temp -40 --vdd 1.62 --tune 7 [--order 4] [--out build/sim]
 
 Each bench deck in benches/ is copied into its own run folder with its kit line replaced by the
 chosen corner's model files, and with the condition's .temp and .params after the deck's own
@@ -11,9 +11,11 @@ specification's check: ss runs with high R and C, ff with low R and C, tt, sf an
 unaband.measure reads each run folder, as in sign-off. Any failed run or refused measurement
 exits non-zero; no figure is made up.
 
-Printed: f0 (kHz), Q and H0 at the chosen code (from the ac bench, which sweeps all 8 codes),
-THD (%) of a 20 nA-peak input at f0, supply current (uA) and, for information, the output
-noise over f0/2..2 f0 (nA rms).
+Printed for the second-order filter: f0 (kHz), Q and H0 at the chosen code (from the ac bench,
+which sweeps all 8 codes), THD (%) of a 20 nA-peak input at f0, supply current (uA) and, for
+information, the output noise over f0/2..2 f0 (nA rms). For the fourth-order filter (--order 4):
+fc (kHz), the bandwidth over fc, the gain at fc, THD at fc, supply current and the output noise
+over fc/2..2 fc.
 """
 
 import argparse
@@ -26,7 +28,8 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
 CORNERS = {"tt": "nom", "ss": "high", "ff": "low", "sf": "nom", "fs": "nom"}
-BENCHES = ("ac", "thd", "idd", "noise")
+BENCHES = {2: ("ac", "thd", "idd", "noise"), 4: ("ac4", "thd4", "idd4", "noise4")}
+MODES = {"ac": "ac", "thd": "thd", "noise": "noise", "ac4": "ac4", "thd4": "thd", "noise4": "noise"}
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -94,8 +97,8 @@ def run(bench, args, base):
         os.remove(os.path.join(d, f))
     text = run_ngspice(make_deck(bench, args.corner, args.temp, args.vdd, args.tune), d)
     figs = dict(re.findall(r"^(\w+) = (\S+)$", text, re.M))
-    if bench != "idd":
-        m = subprocess.run([sys.executable, "-m", "unaband.measure", bench, d], cwd=ROOT,
+    if bench in MODES:
+        m = subprocess.run([sys.executable, "-m", "unaband.measure", MODES[bench], d], cwd=ROOT,
                            capture_output=True, text=True)
         if m.returncode != 0:
             raise RuntimeError(f"{bench}: {m.stderr.strip()}")
@@ -109,35 +112,49 @@ def main(argv=None):
     ap.add_argument("--temp", default="27")
     ap.add_argument("--vdd", default="1.8")
     ap.add_argument("--tune", default="3", choices=[str(c) for c in range(8)])
+    ap.add_argument("--order", default="2", choices=["2", "4"])
     ap.add_argument("--out", default=os.path.join(ROOT, "build", "sim"))
     args = ap.parse_args(argv)
     float(args.temp), float(args.vdd)
-    base = os.path.join(args.out, f"{args.corner}_{args.temp}C_{args.vdd}V_tune{args.tune}")
-    with ThreadPoolExecutor(max_workers=len(BENCHES)) as pool:
-        futures = {b: pool.submit(run, b, args, base) for b in BENCHES}
+    order = int(args.order)
+    name = f"{args.corner}_{args.temp}C_{args.vdd}V_tune{args.tune}" + ("_order4" if order == 4 else "")
+    base = os.path.join(args.out, name)
+    with ThreadPoolExecutor(max_workers=len(BENCHES[order])) as pool:
+        futures = {b: pool.submit(run, b, args, base) for b in BENCHES[order]}
         try:
             res = {b: f.result() for b, f in futures.items()}
         except RuntimeError as e:
             print(f"sim: {e}", file=sys.stderr)
             return 1
     tune = int(args.tune)
-    ac = res["ac"]["lines"]
-    f0 = [ln for ln in ac if ln.startswith(f"f0_code{tune}_khz = ")]
-    qs = [ln.split(" = ")[1] for ln in ac if ln.startswith("q = ")]
-    hs = [ln.split(" = ")[1] for ln in ac if ln.startswith("h0 = ")]
-    thd = [ln for ln in res["thd"]["lines"] if ln.startswith("thd_pct = ")]
-    noise = [ln for ln in res["noise"]["lines"] if ln.startswith("out_noise_na = ")]
-    if not (f0 and len(qs) == 8 and len(hs) == 8 and thd and noise and "idd_ua" in res["idd"]):
+    ac, thd, noise, idd = ("ac4", "thd4", "noise4", "idd4") if order == 4 else ("ac", "thd",
+                                                                             "noise", "idd")
+    lines = res[ac]["lines"]
+    if order == 4:
+        title = "UNABAND4"
+        figures = [("fc_khz", values(lines, f"fc_code{tune}_khz"), None),
+                   ("bw", values(lines, "bw"), tune), ("gain_fc", values(lines, "gain_fc"), tune)]
+    else:
+        title = "UNABAND"
+        figures = [("f0_khz", values(lines, f"f0_code{tune}_khz"), None),
+                   ("q", values(lines, "q"), tune), ("h0", values(lines, "h0"), tune)]
+    figures += [("thd_pct", values(res[thd]["lines"], "thd_pct"), None),
+                ("idd_ua", [res[idd]["idd_ua"]] if "idd_ua" in res[idd] else [], None),
+                ("out_noise_na", values(res[noise]["lines"], "out_noise_na"), None)]
+
+    # a figure of every code comes in all 8 codes' values, any other at least once
+    if any(len(found) != 8 if code is not None else not found for _, found, code in figures):
         print("sim: a figure is missing from the runs in " + base, file=sys.stderr)
         return 1
-    print(f"# UNABAND at {args.corner}, {args.temp} C, {args.vdd} V, TUNE={tune}, schematic netlists; runs in {base}")
-    print(f"f0_khz = {f0[0].split(' = ')[1]}")
-    print(f"q = {qs[tune]}")
-    print(f"h0 = {hs[tune]}")
-    print(thd[0])
-    print(f"idd_ua = {res['idd']['idd_ua']}")
-    print(noise[0])
+    print(f"# {title} at {args.corner}, {args.temp} C, {args.vdd} V, TUNE={tune}, schematic "
+          f"netlists; runs in {base}")
+    for name, found, code in figures:
+        print(f"{name} = {found[code or 0]}")
     return 0
+
+
+def values(lines, name):
+    return [ln.split(" = ")[1] for ln in lines if ln.startswith(name + " = ")]
 
 
 if __name__ == "__main__":

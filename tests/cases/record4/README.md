@@ -1,0 +1,14 @@
+# Made-up sign-off runs for the record tests
+
+The run folders here are written by `generate.py` beside this file
+(`python3 tests/cases/record4/generate.py`); do not edit them. `good/` holds the four runs that
+`make record` reads. Each other folder holds one `unaband4` run that the record must refuse:
+`unfinished` (no report.json), `cut_short` (verdict PARTIAL), `other_configuration` (the report
+of another configuration), `garbled_report`, `garbled_values` (a line of three fields),
+`garbled_number`, `empty` (values.csv with its header only), `no_curve` (no ac4 bench to
+draw) and `stale_input` (a run made on a file that differs from the work tree's). A missing run is a folder that doesn't exist.
+
+`expected/` holds what `unaband/record.py` writes from `good/`, without the first line, which
+names the date and the commit. The second-order files were written by `unaband/record.py` at
+commit 743080f, before it recorded the fourth-order runs, and the fourth-order one by the
+version that added it.
