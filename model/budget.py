@@ -1,15 +1,18 @@
-"""Error budget of f0, Q and H0 from the Verilog-A model.
+"""Error budget of f0, Q and H0 from the Verilog-A model, and of fc and the bandwidth from the
+fourth-order model.
 
     python3 -m model.budget [--out build/budget]   make budget: every corner, by hand
     python3 -m model.budget --drift                the sign-off's budget bench: f0_drift_pct
 
-By hand, the model is fitted on the schematics at the specification's corners and at the typical
+By hand, the models are fitted on the schematics at the specification's corners and at the typical
 process with each of the kit's resistor and capacitor corners and the slow and fast devices
-(model.fit), and swept over the 8 codes from -40 to 85 C (model/sweep.sp). Each source of the
-budget is one group of fitted parameters moved from its typical value to its corner's, at 27 C;
-temperature is the typical sweep itself; mismatch is the spread of f0 at TUNE=3 in the sign-off's
-mismatch row, read from the recorded sign-off figures. The budget is printed and written to
-doc/budget.csv, which the datasheet reads.
+(model.fit), and swept over the 8 codes from -40 to 85 C (model/sweep.sp, and model/sweep4.sp for
+the fourth order, whose fc and bandwidth unaband.measure takes from each AC sweep). Each source of
+the budget is one group of fitted parameters moved from its typical value to its corner's, at
+27 C; temperature is the typical sweep itself; mismatch is the spread of f0 (fc for the fourth
+order) at TUNE=3 in the sign-off's mismatch row, read from the recorded sign-off figures. The
+budget is printed and written to doc/budget.csv, which the datasheet reads, and the fourth
+order's to doc/budget4.csv.
 """
 
 import argparse
@@ -24,12 +27,14 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 from model import fit
-from unaband import record
+from unaband import measure, record
 
 ROOT = fit.ROOT
 LIMITS = os.path.join(ROOT, "signoff", "unaband.limits.toml")
 FIGURES = os.path.join(ROOT, "doc", "signoff-figures.csv")
+FIGURES4 = os.path.join(ROOT, "doc", "signoff-figures4.csv")
 BUDGET = os.path.join(ROOT, "doc", "budget.csv")
+BUDGET4 = os.path.join(ROOT, "doc", "budget4.csv")
 T_REF = 27.0
 RC = {"high": "high", "low": "low", None: "nom"}
 
@@ -46,6 +51,13 @@ SOURCES = (
     ("beta, gzx, c' and sinks, slow devices", "ss", ("beta", "gzx", "cp", "x_sink", "copy_dc")),
     ("beta, gzx, c' and sinks, fast devices", "ff", ("beta", "gzx", "cp", "x_sink", "copy_dc")),
 )
+# the fourth order's: its k law has its own parameters, and the link is a source of its own
+LINK = ("link_share", "link_gain0", "link_gain1", "link_fp", "link_n")
+SOURCES4 = tuple((name, source, ("k_1ua", "k_slope") if names == ("k0", "k1") else names)
+                 for name, source, names in SOURCES) + (
+    ("link, slow devices", "ss", LINK),
+    ("link, fast devices", "ff", LINK),
+)
 
 
 def spec_corners():
@@ -54,8 +66,8 @@ def spec_corners():
     return {c["name"]: (c["process"], c["temp"], c["vdd"], RC[c.get("res")]) for c in corners}
 
 
-def card(params):
-    return ".model unaband_fit unaband (\n" + "\n".join(
+def card(params, module="unaband"):
+    return f".model {module}_fit {module} (\n" + "\n".join(
         f"+ {k} = {v:.8g}" for k, v in sorted(params.items())) + " )\n"
 
 
@@ -83,6 +95,30 @@ def sweep(params, folder, osdi, setting):
     return table
 
 
+def sweep4(params, folder, osdi, setting):
+    """fc and the bandwidth over fc of the fourth-order model at every code and temperature:
+    {(temp, code): (fc, bw)}."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "unaband4.mod"), "w") as fh:
+        fh.write(card(params, "unaband4"))
+    fit.run_deck(setting.deck("model/sweep4.sp"), folder, osdi=osdi)
+    table = {}
+    try:
+        for names, rows in measure.read_wrdata(folder, "sweep4.dat", 5):
+            temp, code = float(rows[0, 1]), int(round(rows[0, 2]))
+            if (temp, code) in table or not (rows[:, 1:3] == rows[0, 1:3]).all():
+                raise fit.FitError(f"{folder}/sweep4.dat: a block is not one code at one temperature")
+            r = measure.measure_bandpass4(rows[:, 0], rows[:, 3] + 1j * rows[:, 4],
+                                          f"sweep4.dat at {temp:g} C, TUNE={code}")
+            table[(temp, code)] = (r["fc"], r["bw"])
+    except measure.Refused as e:
+        raise fit.FitError(f"{folder}: {e}") from None
+    temps = {t for t, _ in table}
+    if len(table) != len(temps) * 8 or T_REF not in temps or min(temps) > -40 or max(temps) < 85:
+        raise fit.FitError(f"{folder}/sweep4.dat: not every code from -40 to 85 C")
+    return table
+
+
 def drift_pct(table):
     """Worst code's largest f0 change from its value at 27 C, over -40 to 85 C."""
     return max(abs(f[0] / table[(T_REF, c)][0] - 1) * 100 for (t, c), f in table.items())
@@ -94,15 +130,16 @@ def change_pct(table, base, index):
     return min(d), max(d)
 
 
-def mismatch_sigma_pct():
-    """f0 at TUNE=3 with mismatch, per corner: sigma over mean, from the recorded figures."""
-    if not os.path.exists(FIGURES):
-        raise fit.FitError(f"no recorded sign-off figures ({os.path.relpath(FIGURES, ROOT)}); "
+def mismatch_sigma_pct(path=FIGURES, row="f0_tune3_mismatch"):
+    """f0 (or fc) at TUNE=3 with mismatch, per corner: sigma over mean, from the recorded
+    figures."""
+    if not os.path.exists(path):
+        raise fit.FitError(f"no recorded sign-off figures ({os.path.relpath(path, ROOT)}); "
                            "record them with make record after a sign-off run")
-    rows = [r for r in csv.DictReader(ln for ln in open(FIGURES) if not ln.startswith("#"))
-            if r["row"] == "f0_tune3_mismatch"]
+    rows = [r for r in csv.DictReader(ln for ln in open(path) if not ln.startswith("#"))
+            if r["row"] == row]
     if not rows:
-        raise fit.FitError("the recorded figures hold no f0_tune3_mismatch row")
+        raise fit.FitError(f"{os.path.relpath(path, ROOT)} holds no {row} row")
     return {r["where"]: float(r["sigma"]) / float(r["mean"]) * 100 for r in rows}
 
 
@@ -114,9 +151,11 @@ def by_hand(out):
     settings["ss"] = fit.Setting("ss", T_REF, 1.8, False, rc="nom")
     settings["ff"] = fit.Setting("ff", T_REF, 1.8, False, rc="nom")
     osdi = fit.compile_model(out)
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {n: pool.submit(fit.fit, s, os.path.join(out, n, "fit")) for n, s in settings.items()}
-        fits = {n: j.result() for n, j in jobs.items()}
+        both = {n: j.result() for n, j in jobs.items()}
+    fits = {n: p for n, (p, _) in both.items()}
+    fits4 = {n: p4 for n, (_, p4) in both.items()}
 
     tt = settings["tt"]
     base = sweep(fits["tt"], os.path.join(out, "tt", "sweep"), osdi, tt)
@@ -136,13 +175,54 @@ def by_hand(out):
 
     corner_tables = {n: sweep(fits[n], os.path.join(out, n, "sweep"), osdi, settings[n])
                      for n in corners}
-    return rows, corner_tables, sigma
+    return (rows, corner_tables, sigma), by_hand4(out, osdi, settings, fits4, corners)
+
+
+def by_hand4(out, osdi, settings, fits4, corners):
+    """The fourth order's budget: fc and the bandwidth for each source, over temperature and at
+    each corner."""
+    tt = settings["tt"]
+    runs = {"tt": (fits4["tt"], os.path.join(out, "tt", "sweep4"), tt)}
+    for name, source, names in SOURCES4:
+        moved = dict(fits4["tt"], **{k: fits4[source][k] for k in names})
+        runs[name] = (moved, os.path.join(out, "moved4", re.sub(r"\W+", "_", name)), tt)
+    for n in corners:
+        if n != "tt":
+            runs[n] = (fits4[n], os.path.join(out, n, "sweep4"), settings[n])
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        jobs = {n: pool.submit(sweep4, p, folder, osdi, s) for n, (p, folder, s) in runs.items()}
+        tables = {n: j.result() for n, j in jobs.items()}
+
+    base = tables["tt"]
+    rows = [(name, change_pct(tables[name], base, 0), change_pct(tables[name], base, 1))
+            for name, _, _ in SOURCES4]
+    fc = [(base[(t, c)][0] / base[(T_REF, c)][0] - 1) * 100 for t, c in base]
+    bw = [(base[(t, c)][1] / base[(T_REF, c)][1] - 1) * 100 for t, c in base]
+    rows.append(("temperature, -40 to 85 C", (min(fc), max(fc)), (min(bw), max(bw))))
+    sigma = mismatch_sigma_pct(FIGURES4, "fc_tune3")
+    worst = max(sigma.values())
+    rows.append(("mismatch, 3 sigma at TUNE=3", (-3 * worst, 3 * worst), (math.nan,) * 2))
+    return rows, {n: tables[n] for n in corners}, sigma
+
+
+def stamp(what):
+    when = datetime.date.today().isoformat()
+    return (f"# Written by model/budget.py (make budget) on {when} at commit {record.commit()}, "
+            f"the {what} fitted on the schematics; do not edit")
+
+
+def save(path, lines, sigma, figure):
+    """Adds the mismatch table of sigma over mean per corner and writes the budget to path."""
+    lines += ["", f"corner,{figure}_sigma_over_mean_pct"]
+    lines += [f"{where},{s:.3g}" for where, s in sigma.items()]
+    text = "\n".join(lines) + "\n"
+    with open(path, "w") as fh:
+        fh.write(text)
+    return text
 
 
 def write(rows, corner_tables, sigma):
-    when = datetime.date.today().isoformat()
-    lines = [f"# Written by model/budget.py (make budget) on {when} at commit {record.commit()}, "
-             f"the Verilog-A model fitted on the schematics; do not edit"]
+    lines = [stamp("Verilog-A model")]
     lines.append("source,f0_min_pct,f0_max_pct,q_min_pct,q_max_pct,h0_min_pct,h0_max_pct")
     for name, f, q, h in rows:
         lines.append(",".join([f'"{name}"'] + [f"{x:.3g}" for x in (*f, *q, *h)]))
@@ -156,14 +236,24 @@ def write(rows, corner_tables, sigma):
         lines.append(",".join([n] + [f"{x:.4g}" for x in (min(f0[0]), max(f0[0]), min(f0[7]),
                                                           max(f0[7]), min(q), max(q), min(h0),
                                                           max(h0), drift_pct(table))]))
+    return save(BUDGET, lines, sigma, "f0_tune3")
+
+
+def write4(rows, corner_tables, sigma):
+    lines = [stamp("fourth-order Verilog-A model")]
+    lines.append("source,fc_min_pct,fc_max_pct,bw_min_pct,bw_max_pct")
+    for name, fc, bw in rows:
+        lines.append(",".join([f'"{name}"'] + [f"{x:.3g}" for x in (*fc, *bw)]))
     lines.append("")
-    lines.append("corner,f0_tune3_sigma_over_mean_pct")
-    for where, s in sigma.items():
-        lines.append(f"{where},{s:.3g}")
-    text = "\n".join(lines) + "\n"
-    with open(BUDGET, "w") as fh:
-        fh.write(text)
-    return text
+    lines.append("corner,fc_code0_khz_min,fc_code0_khz_max,fc_code7_khz_min,fc_code7_khz_max,"
+                 "bw_min,bw_max,fc_drift_pct")
+    for n, table in corner_tables.items():
+        fc = {c: [table[(t, c2)][0] / 1e3 for t, c2 in table if c2 == c] for c in (0, 7)}
+        bw = [v[1] for v in table.values()]
+        lines.append(",".join([n] + [f"{x:.4g}" for x in (min(fc[0]), max(fc[0]), min(fc[7]),
+                                                          max(fc[7]), min(bw), max(bw),
+                                                          drift_pct(table))]))
+    return save(BUDGET4, lines, sigma, "fc_tune3")
 
 
 def main(argv=None):
@@ -175,18 +265,23 @@ def main(argv=None):
         if args.drift:
             setting, out = fit.setting_from_args([], __doc__.splitlines()[0])
             osdi = fit.compile_model(out)
-            params = fit.fit(setting, os.path.join(out, "fit"))
+            params, _ = fit.fit(setting, os.path.join(out, "fit"), order=2)
             table = sweep(params, os.path.join(out, "sweep"), osdi, setting)
             print(f"f0_drift_pct = {drift_pct(table):.4g}")
             return 0
         if os.path.isdir(args.out):
             shutil.rmtree(args.out)
-        text = write(*by_hand(args.out))
+        second, fourth = by_hand(args.out)
+        text = write(*second)
+        text4 = write4(*fourth)
     except (fit.FitError, OSError) as e:
         print(f"model.budget: {e}", file=sys.stderr)
         return 1
     print(f"# model error budget, schematic netlists; written to {os.path.relpath(BUDGET, ROOT)}")
     print(text, end="")
+    print(f"# fourth-order model's budget of fc and the bandwidth; written to "
+          f"{os.path.relpath(BUDGET4, ROOT)}")
+    print(text4, end="")
     return 0
 
 

@@ -1,13 +1,15 @@
-"""The model's f0 against the transistors' at every TUNE code, at one corner.
+"""The model's centre frequency against the transistors' at every TUNE code, at one corner.
 
-    python3 -m model.check [--corner tt --temp 27 --vdd 1.8]
+    python3 -m model.check [--order 2|4] [--corner tt --temp 27 --vdd 1.8]
 
-It fits the model at the corner (model.fit), runs the model's AC bench (model/ac.sp) and the whole
-filter's (benches/ac.sp) side by side, measures both with unaband.measure and prints the worst
-code's f0 error as f0_err_pct. Under the sign-off the transistors are its netlists, with the core
-extracted; by hand they are the schematics.
+It fits the model at the corner (model.fit), runs the model's AC bench (model/ac.sp, or
+model/ac4.sp for the fourth-order filter) and the whole filter's (benches/ac.sp, benches/ac4.sp)
+side by side, measures both with unaband.measure and prints the worst code's error of f0 as
+f0_err_pct, or of fc as fc_err_pct. Under the sign-off the transistors are its netlists, with the
+core extracted; by hand they are the schematics.
 """
 
+import argparse
 import os
 import shutil
 import subprocess
@@ -18,44 +20,53 @@ from model import fit
 
 CODES = fit.CODES
 
+# order: bench, model card, centre frequency's name
+ORDERS = {2: ("ac", "unaband.mod", "f0"), 4: ("ac4", "unaband4.mod", "fc")}
 
-def measure_ac(folder):
-    m = subprocess.run([sys.executable, "-m", "unaband.measure", "ac", folder], cwd=fit.ROOT,
+
+def measure_ac(folder, mode, name):
+    m = subprocess.run([sys.executable, "-m", "unaband.measure", mode, folder], cwd=fit.ROOT,
                        capture_output=True, text=True)
     if m.returncode != 0:
-        raise fit.FitError(f"unaband.measure ac {folder}: {m.stderr.strip()}")
+        raise fit.FitError(f"unaband.measure {mode} {folder}: {m.stderr.strip()}")
     values = fit.figures(m.stdout, folder)
-    return fit.need(values, [f"f0_code{c}_khz" for c in CODES], folder)
+    return fit.need(values, [f"{name}_code{c}_khz" for c in CODES], folder)
 
 
-def compare(setting, out):
+def compare(setting, out, order):
+    bench, card, name = ORDERS[order]
     osdi = fit.compile_model(out)
-    model_dir = os.path.join(out, "model_ac")
+    model_dir = os.path.join(out, f"model_{bench}")
     os.makedirs(model_dir, exist_ok=True)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        transistors = pool.submit(fit.run_deck, setting.deck("benches/ac.sp"),
-                                  os.path.join(out, "ac"))
-        fit.fit(setting, os.path.join(out, "fit"))
-        shutil.copy(os.path.join(out, "fit", "unaband.mod"), model_dir)
-        fit.run_deck(setting.deck("model/ac.sp"), model_dir, osdi=osdi)
+        transistors = pool.submit(fit.run_deck, setting.deck(f"benches/{bench}.sp"),
+                                  os.path.join(out, bench))
+        fit.fit(setting, os.path.join(out, "fit"), order=order)
+        shutil.copy(os.path.join(out, "fit", card), model_dir)
+        fit.run_deck(setting.deck(f"model/{bench}.sp"), model_dir, osdi=osdi)
         transistors.result()
-    f_model = measure_ac(model_dir)
-    f_transistor = measure_ac(os.path.join(out, "ac"))
+    f_model = measure_ac(model_dir, bench, name)
+    f_transistor = measure_ac(os.path.join(out, bench), bench, name)
     return f_model, f_transistor
 
 
 def main(argv=None):
-    setting, out = fit.setting_from_args(argv, __doc__.splitlines()[0])
+    orders = argparse.ArgumentParser(add_help=False)
+    orders.add_argument("--order", type=int, choices=sorted(ORDERS), default=2)
+    known, rest = orders.parse_known_args(argv)
+    order = known.order
+    setting, out = fit.setting_from_args(rest, __doc__.splitlines()[0])
+    name = ORDERS[order][2]
     try:
-        f_model, f_transistor = compare(setting, out)
+        f_model, f_transistor = compare(setting, out, order)
     except (fit.FitError, OSError) as e:
         print(f"model.check: {e}", file=sys.stderr)
         return 1
     errors = [abs(m / t - 1) * 100 for m, t in zip(f_model, f_transistor)]
-    print("# code  model f0 (kHz)  transistors' f0 (kHz)  error (%)")
+    print(f"# code  model {name} (kHz)  transistors' {name} (kHz)  error (%)")
     for c, m, t, e in zip(CODES, f_model, f_transistor, errors):
         print(f"# {c}  {m:.2f}  {t:.2f}  {e:.2f}")
-    print(f"f0_err_pct = {max(errors):.4g}")
+    print(f"{name}_err_pct = {max(errors):.4g}")
     return 0
 
 

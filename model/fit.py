@@ -1,11 +1,11 @@
-"""Fit the Verilog-A model's parameters at one corner from the block benches and the netlist.
+"""Fit the Verilog-A models' parameters at one corner from the block benches and the netlist.
 
     python3 -m model.fit --corner ss [--temp 27 --vdd 1.8] [--out build/model/ss_27C_1.8V]
 
 Run by hand, the benches see the schematics at the kit's process corner (R and C follow it as in
 unaband.sim). Run by the sign-off's command benches (SIGNOFF_DIR set), they see the sign-off's
-corner header and netlists, with the core extracted. The result is a .model card, unaband.mod,
-and the block figures it came from, fit.txt, in the output folder.
+corner header and netlists, with the core extracted. The result is a .model card for each filter,
+unaband.mod and unaband4.mod, and the block figures they came from, fit.txt, in the output folder.
 """
 
 import argparse
@@ -27,6 +27,7 @@ K_BOLTZMANN = 1.380649e-23
 Q_ELECTRON = 1.602176634e-19
 RATIO_LNK = 1.27 * math.log(8)   # (n_s/n_b) ln K of the bias, K = 8, n_s/n_b from its design notes
 NC_SINK = 1.25                   # I3, 5 of the 4 units
+N_A, N_B = 1.3, 0.8              # IBA and IBB over I0: 13 and 8 of the bias's copy row's 10 units
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 
@@ -186,8 +187,9 @@ def line_fit(x, y):
     return float(offset), float(slope)
 
 
-def fit(setting, folder):
-    """Run the block benches, then turn their figures into the model's parameters."""
+def fit(setting, folder, order=4):
+    """Run the block benches, then turn their figures into the models' parameters: the
+    second-order model's, and with order 4 the fourth-order model's as well."""
     os.makedirs(folder, exist_ok=True)
     jobs = {b: (setting.deck(f"benches/{b}.sp"), os.path.join(folder, b)) for b in BLOCK_BENCHES}
     # The stage's step test takes most of tb_input's time, and the fit uses none of it.
@@ -195,7 +197,13 @@ def fit(setting, folder):
                         os.path.join(folder, "tb_input"))
     jobs["idd"] = (setting.deck("benches/idd.sp", extra=[".param tune=7"]),
                    os.path.join(folder, "idd"))
-    with ThreadPoolExecutor(max_workers=len(jobs) + 1) as pool:
+    if order == 4:
+        for c in CODES:
+            jobs[f"tb_link_code{c}"] = (setting.deck("benches/tb_link.sp", extra=[f".param tune={c}"]),
+                                        os.path.join(folder, f"tb_link_code{c}"))
+        jobs["idd4"] = (setting.deck("benches/idd4.sp", extra=[".param tune=7"]),
+                        os.path.join(folder, "idd4"))
+    with ThreadPoolExecutor(max_workers=8) as pool:
         caps = pool.submit(capacitors, setting, folder)
         logs = {b: pool.submit(run_deck, *args) for b, args in jobs.items()}
         blocks = {b: figures(f.result(), b) for b, f in logs.items()}
@@ -239,18 +247,59 @@ def fit(setting, folder):
     (idd7,) = need(blocks["idd"], ["idd_ua"], "idd")
     p["n_supply"] = (idd7 - i_self) / i0[7]
 
-    card = ".model unaband_fit unaband (\n" + "\n".join(
-        f"+ {k} = {v:.6g}" for k, v in sorted(p.items())) + " )\n"
-    with open(os.path.join(folder, "unaband.mod"), "w") as fh:
-        fh.write(f"* model parameters fitted by model/fit.py at {setting.corner}, "
-                 f"{t:g} C, {setting.vdd:g} V\n" + card)
+    write_card(os.path.join(folder, "unaband.mod"), "unaband", p, setting)
+    p4 = None
+    if order == 4:
+        p4 = fit_fourth_order(p, blocks, i0, i_self)
+        write_card(os.path.join(folder, "unaband4.mod"), "unaband4", p4, setting)
     with open(os.path.join(folder, "fit.txt"), "w") as fh:
         for b in sorted(blocks):
             for k, v in sorted(blocks[b].items()):
                 fh.write(f"{b}.{k} = {v:.6g}\n")
         fh.write(f"tb_bias.i0_code_law_err_pct = "
                  f"{max(abs(i / (i0[0] * (7 + 3 * c) / 7) - 1) for c, i in zip(CODES, i0)) * 100:.4g}\n")
-    return p
+    return p, p4
+
+
+def fit_fourth_order(p, blocks, i0, i_self):
+    """The fourth-order model: the second order's blocks, the two cores' bias currents, the link
+    from tb_link at every code and the supply current."""
+    p4 = {k: v for k, v in p.items() if k not in ("k0", "k1", "n_supply")}
+    p4["n_a"], p4["n_b"] = N_A, N_B
+    rxvt = need(blocks["tb_cccii"], [f"rxvt_code{c}" for c in CODES], "tb_cccii")
+    i_bench = [0.25 * (7 + 3 * c) / 7 for c in CODES]
+    p4["k_1ua"], p4["k_slope"] = line_fit(np.log(i_bench), rxvt)   # I in uA
+
+    link = [blocks[f"tb_link_code{c}"] for c in CODES]
+    where = [f"tb_link at TUNE={c}" for c in CODES]
+    copy = [need(v, ["copy_dc"], w)[0] for v, w in zip(link, where)]
+    gain = [need(v, ["gain_link"], w)[0] for v, w in zip(link, where)]
+    corner = [need(v, ["corner_khz"], w)[0] * 1e3 for v, w in zip(link, where)]
+    # tb_link feeds the link core 1's standing output at its design ratio to IBA, and prints
+    # the DC sunk from core 2's IN over IBB
+    ratio = re.search(r"^FIN\s+\S+\s+\S+\s+\S+\s+(\S+)\s*$",
+                      open(os.path.join(ROOT, "benches", "tb_link.sp")).read(), re.M)
+    if not ratio:
+        raise FitError("tb_link: no FIN line with the ratio of IN's current to IBA")
+    p4["link_share"] = float(np.mean(copy)) * N_B / (N_A * float(ratio.group(1)))
+    p4["link_gain0"], p4["link_gain1"] = line_fit(CODES, gain)
+    # The bench's corner is where |H| falls 3 dB from the gain, a little below the slow sink's
+    # pole fp: the link's H = gain (s + a wp)/(s + wp) with a = share/gain.
+    poles = [f / math.sqrt(1 - 2 * (p4["link_share"] / g) ** 2) for f, g in zip(corner, gain)]
+    log_fp, p4["link_n"] = line_fit(np.log(i0), np.log(poles))   # I0 in uA
+    p4["link_fp"] = math.exp(log_fp)
+
+    (idd7,) = need(blocks["idd4"], ["idd_ua"], "idd4")
+    p4["n_supply"] = (idd7 - i_self) / i0[7]
+    return p4
+
+
+def write_card(path, module, params, setting):
+    card = f".model {module}_fit {module} (\n" + "\n".join(
+        f"+ {k} = {v:.6g}" for k, v in sorted(params.items())) + " )\n"
+    with open(path, "w") as fh:
+        fh.write(f"* model parameters fitted by model/fit.py at {setting.corner}, "
+                 f"{setting.temp:g} C, {setting.vdd:g} V\n" + card)
 
 
 def compile_model(folder):
@@ -283,15 +332,16 @@ def main(argv=None):
     setting, out = setting_from_args(argv, __doc__.splitlines()[0])
     try:
         compile_model(os.path.join(ROOT, "build", "model") if not setting.signoff else out)
-        p = fit(setting, os.path.join(out, "fit"))
+        p, p4 = fit(setting, os.path.join(out, "fit"))
     except (FitError, OSError) as e:
         print(f"model.fit: {e}", file=sys.stderr)
         return 1
-    print(f"# model fitted at {setting.corner}, {setting.temp:g} C, {setting.vdd:g} V "
-          f"({'sign-off netlists' if setting.signoff else 'schematic netlists'}): "
-          f"{os.path.join(out, 'fit', 'unaband.mod')}")
-    for k, v in sorted(p.items()):
-        print(f"# {k} {v:.6g}")
+    for module, params in (("unaband", p), ("unaband4", p4)):
+        print(f"# {module} fitted at {setting.corner}, {setting.temp:g} C, {setting.vdd:g} V "
+              f"({'sign-off netlists' if setting.signoff else 'schematic netlists'}): "
+              f"{os.path.join(out, 'fit', module + '.mod')}")
+        for k, v in sorted(params.items()):
+            print(f"# {k} {v:.6g}")
     return 0
 
 
