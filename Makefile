@@ -1,14 +1,15 @@
 # UNABAND: tunable current-mode bandpass filter IP on SKY130.
-#   make sim [CORNER=tt TEMP=27 VDD=1.8 TUNE=3]   the whole filter's AC, THD, supply-current and noise
-#                                                 benches in ngspice (schematic netlists)
-#   make layout                                   draws the core, the input stage, the bias and the macro:
-#                                                 build/layout/unaband_core.gds ... unaband.gds
+#   make sim [CORNER=tt TEMP=27 VDD=1.8 TUNE=3 ORDER=2]  the whole filter's AC, THD, supply-current and
+#                                                 noise benches in ngspice (schematic netlists); ORDER=4
+#                                                 runs the fourth-order filter's
+#   make layout                                   draws the core, the input stage, the bias, the link and
+#                                                 both macros: build/layout/unaband_core.gds ... unaband4.gds
 #   make blocks                                   block benches at tt
 #   make crossings                                block and system benches at the corner crossings
 #   make flow                                     the TUNE register's OpenROAD flow: slack and violations
 #   make logic                                    the TUNE register's reset test and its bench around the model
-#   make model [CORNER=tt TEMP=27 VDD=1.8]         compiles the Verilog-A model and fits it at one corner
-#   make budget                                   the model's error budget: doc/budget.csv
+#   make model [CORNER=tt TEMP=27 VDD=1.8]         compiles the Verilog-A models and fits them at one corner
+#   make budget                                   the models' error budgets: doc/budget.csv, doc/budget4.csv
 #   make noise-split                              the output noise by device group: doc/noise-split.md
 #   make curves                                   THD against amplitude, noise spectrum, dynamic range: doc/
 #   make record                                   the last sign-off run's figures and curves: doc/
@@ -18,17 +19,20 @@ CORNER ?= tt
 TEMP   ?= 27
 VDD    ?= 1.8
 TUNE   ?= 3
+ORDER  ?= 2
 PYTHON ?= python3
 
 .PHONY: sim blocks crossings test pytest signoff layout rtl model budget noise-split curves record datasheet
 sim:
-	$(PYTHON) -m unaband.sim --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --tune $(TUNE)
+	$(PYTHON) -m unaband.sim --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --tune $(TUNE) --order $(ORDER)
 
 layout:
 	$(PYTHON) layout/core.py
 	$(PYTHON) layout/input.py
 	$(PYTHON) layout/bias.py
+	$(PYTHON) layout/link.py
 	$(PYTHON) layout/unaband.py
+	$(PYTHON) layout/unaband4.py
 
 blocks: layout
 	signoff sim signoff/unaband.toml tb_input tb_cccii tb_buffer tb_bias --corner tt
@@ -41,8 +45,8 @@ test: pytest layout rtl signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Each drawn leaf first (DRC, LVS and its own row), then the macro as one cell, then the whole
-# filter on the leaves' extractions.
+# Each drawn leaf first (DRC, LVS and its own row), then the macros as one cell each, then the
+# whole filters on the leaves' extractions.
 # The last line decides: only SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is on
 # signoff/pending, which is printed here.
 signoff:
@@ -50,8 +54,11 @@ signoff:
 	signoff run signoff/core.toml
 	signoff run signoff/input.toml
 	signoff run signoff/bias.toml
+	signoff run signoff/link.toml
 	signoff run signoff/macro.toml
+	signoff run signoff/macro4.toml
 	signoff run signoff/unaband.toml
+	signoff run signoff/unaband4.toml
 
 # The TUNE register for Icarus and d_cosim
 rtl: build/rtl/unaband_tune.vvp
@@ -70,12 +77,13 @@ logic:
 flow:
 	flow/run.sh
 
-# The Verilog-A model: build/model/unaband.osdi, and its parameters fitted at one corner on the
-# schematics, build/model/<corner>_<temp>C_<vdd>V/fit/unaband.mod
+# The Verilog-A models: build/model/unaband.osdi, and their parameters fitted at one corner on the
+# schematics, build/model/<corner>_<temp>C_<vdd>V/fit/unaband.mod and unaband4.mod
 model:
 	$(PYTHON) -m model.fit --corner $(CORNER) --temp $(TEMP) --vdd $(VDD)
 
-# The model's error budget over the corners, codes and temperatures: doc/budget.csv
+# The models' error budgets over the corners, codes and temperatures: doc/budget.csv, and
+# doc/budget4.csv for the fourth order's fc and bandwidth
 budget:
 	$(PYTHON) -m model.budget
 
@@ -94,11 +102,12 @@ curves: layout
 	signoff sim signoff/unaband.toml noise --corner tt --at tune=3 --out build/curves/noise
 	$(PYTHON) -m unaband.curves
 
-# The last whole sign-off run's figures and curves: doc/signoff-figures.csv, doc/signoff-codes.csv
-# and doc/plots (needs matplotlib)
+# The last whole sign-off runs' figures and curves: doc/signoff-figures.csv, doc/signoff-codes.csv,
+# doc/signoff-figures4.csv and doc/plots (needs matplotlib)
 record:
 	$(PYTHON) -m unaband.record
 
-# The datasheet from the recorded figures and the budget: doc/datasheet.md
-datasheet:
+# The datasheet from the recorded figures and the budget: doc/datasheet.md; it reads the macros'
+# sizes from their drawings, so the layout is drawn first
+datasheet: layout
 	$(PYTHON) -m unaband.datasheet

@@ -3,8 +3,9 @@ Design review
 
 This is the project's review table. It lists every finding of the reviews of the UNABAND plan:
 DR-1 to DR-5 from the first review, the two cases of the second review, DR-6 to DR-11 from the
-review of the plan's version 3, and DR-12 to DR-15 from the review of its version 4 (the macro
-and the noise). Each row gives the failing case, its severity, the fix (or why
+review of the plan's version 3, DR-12 to DR-15 from the review of its version 4 (the macro
+and the noise), and DR-16 to DR-20 from the review of its version 5 (the fourth-order version and
+the balanced core). Each row gives the failing case, its severity, the fix (or why
 there is none) and the test or run that covers it, with the figures that the run gave.
 
 Severity is *high* when a binding row of the specification fails without the fix, *medium* when a
@@ -13,16 +14,20 @@ project row or the margin of a binding row is at stake, and *low* otherwise.
 Runs
 ----
 
-Every run named here is at commit a96ddc8 (2026-12-24). Unless a row names another run, a
-figure comes from ``signoff run signoff/unaband.toml`` (run S), with every leaf (core, input
-stage, bias) drawn and extracted, at the corners tt, ss_cold and ff_hot; its table is
-``build/signoff/unaband/spec/table.md``. ``make signoff`` ran it after the leaves' and the
-macro's own configurations (run L: ``signoff/core.toml``, ``signoff/input.toml``,
-``signoff/bias.toml``, ``signoff/macro.toml``), each SIGNOFF PASS. Block-bench figures come from
-``signoff sim signoff/unaband.toml tb_cccii tb_buffer --corner tt,ss_cold,ff_hot`` (run B,
-schematic blocks, no mismatch), the noise table from ``signoff sim signoff/unaband.toml noise
---at c0=2p,47p,1n --at tune=3`` (run N, every leaf extracted), and the noise split from ``make
-noise-split`` (schematics).
+Every run named here is at commit 5256c7c (2026-12-24) unless a row names another commit.
+Unless a row names another run, a figure of the second-order filter comes from ``signoff run
+signoff/unaband.toml`` (run S), with every leaf (core, input stage, bias) drawn and extracted,
+at the corners tt, ss_cold and ff_hot; its table is ``build/signoff/unaband/spec/table.md``. ``make signoff`` ran it after the leaves' and the
+macros' own configurations (run L: ``signoff/core.toml``, ``signoff/input.toml``,
+``signoff/bias.toml``, ``signoff/macro.toml``), each SIGNOFF PASS. The fourth-order filter's
+figures come from ``signoff run signoff/unaband4.toml`` (run S4, every leaf drawn and extracted,
+the link included), which ends SIGNOFF OPEN with its missed rows on the pending list, and from
+the link's and the fourth-order macro's own configurations (run L4: ``signoff/link.toml`` and
+``signoff/macro4.toml``, each SIGNOFF PASS). Block-bench figures come from ``signoff sim
+signoff/unaband.toml tb_cccii tb_buffer --corner tt,ss_cold,ff_hot`` (run B, schematic blocks,
+no mismatch), the noise table from ``signoff sim signoff/unaband.toml noise --at c0=2p,47p,1n
+--at tune=3`` (run N, every leaf extracted), and the noise split from ``make noise-split``
+(schematics).
 
 Table
 -----
@@ -44,7 +49,7 @@ Table
      - Attempt 1 of the THD path. The input stage feeds the core a third of the input current
        (r = 0.328 at tt), and the output gain 1/r is taken outside the inductor loop. HD2 falls
        by r. The pseudo-differential core was not needed.
-     - Row ``thd`` (``thd`` bench, every corner): 1.31 % tt, 1.84 % ss_cold, 0.98 % ff_hot, met.
+     - Row ``thd`` (``thd`` bench, every corner): 1.33 % tt, 1.86 % ss_cold, 0.99 % ff_hot, met.
        The measurement refuses a run whose HD2 does not halve at half amplitude.
    * - DR-2
      - Excess phase of the loop nodes D2, E2 and ZIN makes the inductor lag and raises Q and H0
@@ -54,8 +59,8 @@ Table
        the lead and the lag both scale as 1/I0 against f0.
      - ``tb_cccii`` (run B): the lags of D and E at each code's f0 are 1.5 to 2.3 and 1.5 to
        2.9 degrees. ``tb_buffer`` (run B): the lag of the current into NC is 2.9 to 4.2 degrees.
-       Rows ``q`` and ``h0`` (8 codes, 30 samples, 3 corners): Q 2.21 to 2.92, H0 0.426 to
-       0.548, met.
+       Rows ``q`` and ``h0`` (8 codes, 30 samples, 3 corners): Q 2.21 to 2.92, H0 0.436 to
+       0.565, met.
    * - DR-3
      - H0 under mismatch: the NC sink, the X sinks and c/c' set H0 = (c/c') I3/(Is1 + Is2), and
        the plan had understated their spread.
@@ -68,7 +73,7 @@ Table
        split that the layout draws. With the bias and the input stage drawn, H0 came within
        0.4 % of its upper limit; the output gain's 0.93:1 mirror re-centred it (design failure
        notes, "H0 came within 0.4 % of its upper limit").
-     - Row ``h0``, 30 samples at each corner: 0.426 to 0.548 against 0.4 to 0.6, met (run S;
+     - Row ``h0``, 30 samples at each corner: 0.436 to 0.565 against 0.4 to 0.6, met (run S;
        0.469 to 0.598 before the re-centring, ``signoff run signoff/unaband.toml`` at commit
        7799332).
    * - DR-4
@@ -79,7 +84,7 @@ Table
        model of the next issue carries beta.
      - ``tb_cccii`` (run B): beta 0.822 at tt, 0.811 to 0.813 at ss_cold, 0.828 to 0.829 at
        ff_hot. ``tb_buffer`` (run B): c' 1.275 to 1.284. The model carries beta: row
-       ``model_f0``, 1.36 / 1.67 / 1.39 %, met.
+       ``model_f0``, 1.38 / 1.67 / 1.41 %, met.
    * - DR-5
      - A bench could pass a broken circuit: one dead code among eight, a start-up device that
        never releases, THD from numerical noise.
@@ -87,7 +92,7 @@ Table
      - Any refusal makes the measurement exit non-zero and print nothing. All 8 codes must be
        measured in order. A current that ends outside 0.5 to 2 times its nominal reads 100. THD
        runs at reltol 1e-5 over whole periods, with a half-amplitude run whose HD2 must halve.
-     - ``tests/test_measure.py``, 225 tests, all passing. The start-up measurement now judges
+     - ``tests/test_measure.py``, 303 tests, all passing. The start-up measurement now judges
        each watched current against its own nominal (IB1, IBF, IBS, the copy and Id1).
    * - Second review, case 1
      - The loop mirrors a, b and c' set Id2 = I3/(a b c'), so their mismatch moves Id1 = Is1 +
@@ -95,8 +100,8 @@ Table
      - high
      - The loop mirrors got matching area, and their lag is cancelled by the lead zero rather
        than by a conductance at IN.
-     - Row ``f0_tune3_mismatch`` (30 samples, 3 corners): 177.4 to 337.7 kHz. Row
-       ``q_cold_100`` (100 samples, ss_cold): Q 2.10 to 2.67. Both met.
+     - Row ``f0_tune3_mismatch`` (30 samples, 3 corners): 174.7 to 338.0 kHz. Row
+       ``q_cold_100`` (100 samples, ss_cold): Q 2.10 to 2.68. Both met.
    * - Second review, case 2
      - The fixture left out the transducer: with a piezo's 1 nF straight on IN, f0 at TUNE=3 fell
        to 55.6 kHz.
@@ -105,7 +110,7 @@ Table
        transducer): C0 = 47 pF nominal with 100 MOhm at PIN, 1 nF as robustness rows. UNABAND has
        an isolating input stage as a fifth block, and every bench drives PIN through the
        transducer.
-     - Row ``f0_tune3_transducer`` (C0 = 1 nF, tt): 238.6 kHz, met. Every system bench includes
+     - Row ``f0_tune3_transducer`` (C0 = 1 nF, tt): 238.7 kHz, met. Every system bench includes
        the fixture with C0 = {c0}.
    * - DR-6
      - The output gain 1/r drawn from ZIN would add 0.03 to 0.05 rad of loop lag, moving Q and H0
@@ -123,7 +128,7 @@ Table
      - The stage is biased in proportion to I0, and its copy (a third of its output diode, on
        the output branch, 8/16 um units) is half of conveyor 2's X sink. No current is cancelled.
      - Row ``input_copy`` (``tb_input`` on the extracted stage and bias, 30 samples, 3
-       corners): the copy is 0.464 to 0.522 of I0, design 0.5, met. The copy is drawn 4 %
+       corners): the copy is 0.468 to 0.521 of I0, design 0.5, met. The copy is drawn 4 %
        wider than the diode's unit to centre its DC (design failure notes, "The copy's DC
        missed its row once the bench ran on the bias"). Rows ``h0``, ``q``, ``f0_tune3_mismatch`` and ``q_cold_100`` as above.
    * - DR-8
@@ -133,8 +138,8 @@ Table
      - A precharge kicker sources tens of microamperes into the common gate's drain while the
        fold carries nothing, and the stage's own loop lands PIN. A second kicker in the bias
        starts the TUNE mirror node from below.
-     - Rows ``startup`` (47 pF), ``startup_1n`` and ``startup_2n``, every corner: worst 0.008 %,
-       0.20 % and 0.78 % at 110 us, met. The bench watches IB1, IBF, IBS, the copy and Id1.
+     - Rows ``startup`` (47 pF), ``startup_1n`` and ``startup_2n``, every corner: worst 0.065 %,
+       0.16 % and 0.64 % at 110 us, met. The bench watches IB1, IBF, IBS, the copy and Id1.
    * - DR-9
      - The stage's resonance with C0 lifts H0 at the top codes.
      - medium
@@ -142,8 +147,8 @@ Table
        code. The booster's output conductance damps it. No phase goal is set, since f0, Q and H0
        are read from the magnitude.
      - Row ``input_flat`` (C0 = 47 pF, every code, over each run's own f0): the transfer stays
-       within 1.5 to 4.35 % of its value at f0 over f0/2 to 2 f0, met. Row ``input_step``:
-       overshoot 10.4 % at most with 47 pF and 1 nF, met (the stage re-centred under DR-13).
+       within 1.8 to 4.38 % of its value at f0 over f0/2 to 2 f0, met. Row ``input_step``:
+       overshoot 9.8 % at most with 47 pF and 1 nF, met (the stage re-centred under DR-13).
    * - DR-10
      - Scaling I0 and C alone meets THD only at 28 to 35 uA.
      - low
@@ -156,8 +161,8 @@ Table
      - The nominal transducer is micromachined (47 pF); a bulk piezo's 1 nF is a robustness
        case whose noise is recorded, not promised.
      - Run N, output noise over f0/2 to 2 f0 at TUNE=3 (table below). The stretch row ``noise``
-       misses (3.25 to 6.60 nA against 2 nA) and stays on the pending list. At 1 nF the noise
-       is now 5.7 to 10.6 nA, after the input stage of DR-14.
+       misses (3.20 to 6.52 nA against 2 nA) and stays on the pending list. At 1 nF the noise
+       is now 5.7 to 10.7 nA, after the input stage of DR-14.
    * - DR-12
      - The bias's circuit faults, made in the schematic alone, can't be caught once the bias is
        drawn: the extraction no longer matches the schematic, or simulates unchanged.
@@ -181,8 +186,8 @@ Table
        damping, the output diode at 8/16 um units, the load XPB made of 16 of XPD's units
        (matched area). Design failure notes, "B's wiring doubled its capacitance".
      - ``signoff/input.toml`` (run L), the stage extracted, 30 samples at every corner:
-       ``input_flat`` 4.45 % at worst (ff_hot, sample 18) against 5 %, ``input_step`` 10.9 %
-       against 20 %, met. Run S on every leaf extracted: 4.35 % and 10.4 %.
+       ``input_flat`` 4.46 % at worst (ff_hot, sample 20) against 5 %, ``input_step`` 11.0 %
+       against 20 %, met. Run S on every leaf extracted: 4.38 % and 9.8 %.
    * - DR-14
      - Part of the output noise, the input stage's voltage noise across C0, doesn't scale with r
        and was 2.18 / 1.40 / 3.25 nA at 47 pF.
@@ -190,18 +195,69 @@ Table
      - The booster on 2 I0 (16 of XPD's units) with its load's gate behind a low-pass, within
        the supply headroom (idd at ff_hot 22.9 uA against 25). Each attempt is in the design
        failure notes with its figure.
-     - Run N: sqrt(N(47 pF)² − N(2 pF)²) = 0.62 / 0.39 / 0.98 nA. The noise split (make
+     - Run N: sqrt(N(47 pF)² − N(2 pF)²) = 0.66 / 0.43 / 1.03 nA. The noise split (make
        noise-split) puts the input stage sixth of seven groups. ``input_step``,
        ``input_flat``, ``input_copy`` and the start-up rows held, as above.
    * - DR-15
      - The noise–THD argument used anchors from another netlist.
      - low
-     - Redone from one commit (a96ddc8) in the project's noise notes: N(2 pF)·THD is 6.17 /
-       5.94 / 6.37 nA·%, and even with each corner's own THD margin and supply margin spent on
+     - Redone from one commit (5256c7c) in the project's noise notes: N(2 pF)·THD is 6.16 /
+       5.92 / 6.37 nA·%, and even with each corner's own THD margin and supply margin spent on
        r and I0 the noise stays at 2.8 / 2.5 / 3.2 nA. The conclusion stands at every corner:
        the single-ended core can't reach the stretch row; a balanced core is the next step.
-     - Run S (``thd``, ``idd``), run N and the noise split, all at commit a96ddc8. The stretch
-       row stays on the pending list with 6.60 nA.
+     - Run S (``thd``, ``idd``), run N and the noise split, all at commit 5256c7c. The stretch
+       row stays on the pending list with 6.52 nA.
+   * - DR-16
+     - The balanced core's two signal paths can't have equal mirror nodes, so the halves' HD2
+       phases differ and THD is about 1.9 to 2.7 % at ss_cold.
+     - high
+     - Not built. The balanced core waits for a block bench of two halves with a shared
+       floating C2 that measures the residual HD2 with 30 samples at ss_cold (the plan's
+       section on the balanced core). The single-ended core is the one signed off.
+     - Nothing runs yet. The pending list holds it under ``balanced-core``.
+   * - DR-17
+     - A half detuned by its f0 spread puts its HD2 at a phase of about 4Q times the offset, so
+       about one sample in six would miss 2 %.
+     - medium
+     - Not built, for the reason of DR-16. The shared floating C2 is the fix to be measured on
+       the same two-half bench.
+     - Nothing runs yet (``balanced-core`` on the pending list).
+   * - DR-18
+     - Cutting the fold to each half's X sink starves the input stage: ``input_flat`` would rise
+       to about 17 %.
+     - medium
+     - Not built, for the reason of DR-16. The input stage keeps its fold of 1.5 I0.
+     - Nothing runs yet (``balanced-core`` on the pending list). ``input_flat`` as built: DR-13.
+   * - DR-19
+     - Core 1's OUT sources its standing current, about 2.8 times its bias, where core 2's IN
+       needs a sink of half its X sink.
+     - medium
+     - The link cell. A slow sink takes 34 of every 37 parts of OUT1's current below about
+       fc/10, a diode of 3 units keeps the rest, and a copy of 4 units sinks 0.4 I0 from IN2, a
+       count of OUT1's own current. A cascode with its gate at VMID holds the diode's drain at
+       IN2's level, so the copy's VDS is the diode's. The signal gain is 1.18 against 4/3
+       counted (design failure notes, "The link's slow gate took the signal from IN's level").
+       The sections' order was swapped against the plan: section 1 is the high one (IBA of 13
+       tenths of I0) and section 2 the low one (IBB of 8 tenths), because the plan's order gave
+       THD 2.90 % at ss_cold. Section 2's modulation is then above section 1's, so the rule that
+       it stays at or below was given up for THD.
+     - Run L4: ``link_copy`` 0.478 to 0.514 of section 2's X sink against 0.45 to 0.55 (30
+       samples, every corner, worst ss_cold). Run S4: ``thd4`` 1.32 / 1.91 / 0.96 %,
+       ``startup4`` 0.36 / 0.63 / 0.05 %, ``fc_tune3`` 174.9 to 322.4 kHz, met.
+   * - DR-20
+     - The sections' f0 ratio spreads more than the plan counted: its sigma is 3.6 % at tt and
+       4.6 to 4.9 % at ss_cold on the schematics, against 2.5 %. The rows' window holds the
+       worst of 30 samples only below about 2.9 %.
+     - medium
+     - None within these blocks. The two cores are drawn mirrored with their reference units
+       facing, and the link's copy is a count. Three attempts (the plan's order, the order
+       swapped, an inverting link) are in the design failure notes, "The stagger's spread with
+       mismatch is wider than its rows". A core with about half of today's f0 spread, or a trim
+       of the stagger, would be needed.
+     - Run S4, 30 samples: ``bandwidth`` 0.395 to 0.657 (98 of 720 outside 0.47 to 0.66),
+       ``gain_fc`` 0.319 to 0.611 (17 of 720 below 0.35), ``attenuation`` 14.36 to 19.25 dB (5
+       of 90 below 15 dB), all three missed and on the pending list. Without mismatch
+       ``bandwidth_nominal`` is 0.545 to 0.556, met at every code and corner.
 
 Output noise against the transducer's C0
 ----------------------------------------
@@ -216,17 +272,17 @@ Run N, nA rms over f0/2 to 2 f0 at TUNE=3, every leaf extracted.
      - ss_cold
      - ff_hot
    * - 2 pF
-     - 4.70
-     - 3.23
-     - 6.53
+     - 4.63
+     - 3.17
+     - 6.44
    * - 47 pF
-     - 4.74
-     - 3.25
-     - 6.60
+     - 4.68
+     - 3.20
+     - 6.52
    * - 1 nF
-     - 8.03
-     - 5.71
-     - 10.59
+     - 8.11
+     - 5.74
+     - 10.72
 
 The crossings of the corners that the ranges allow are in the project's corner crossings notes.
 

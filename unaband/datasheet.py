@@ -2,12 +2,16 @@
 
     python3 -m unaband.datasheet   (make datasheet)
 
-The figures come from doc/signoff-figures.csv and doc/signoff-codes.csv (make record, after a
-whole sign-off run), the budget from doc/budget.csv (make budget), the dynamic range from
-doc/dynamic-range.csv (make curves) and the limits from the sign-off configurations. A missing file, row or corner stops it; no figure is made up.
+The figures come from doc/signoff-figures.csv, doc/signoff-codes.csv and, for the fourth-order
+version, doc/signoff-figures4.csv (make record, after a whole sign-off run), the budgets from
+doc/budget.csv and doc/budget4.csv (make budget), the dynamic range from doc/dynamic-range.csv
+(make curves), the limits from the sign-off configurations and the open rows from
+signoff/pending. The macros' sizes and the fourth-order macro's pin places are read from their
+drawings in build/layout. A missing file, row or corner stops it; no figure is made up.
 """
 
 import csv
+import fnmatch
 import math
 import os
 import sys
@@ -56,6 +60,76 @@ ROWS = (
     ("f0_drift", "", "f0 drift, -40 to 85 C", "worst code, tt", MODEL, 3),
 )
 
+# the fourth-order version's, in signoff/unaband4.toml and signoff/macro4.toml
+ROWS4 = (
+    ("fc_tune3", "", "Centre frequency fc", "TUNE=3, 30 samples", EXTRACTED, 4),
+    ("macro4_fc_tune3", "", "Centre frequency fc, whole macro", "TUNE=3, macro extracted flat",
+     EXTRACTED, 4),
+    ("fc_tune_ratio", "", "Tuning span fc(7)/fc(0)", "", EXTRACTED, 3),
+    ("bandwidth_nominal", "", "-3 dB bandwidth over fc", "every code", EXTRACTED, 3),
+    ("bandwidth", "", "-3 dB bandwidth over fc, with mismatch", "every code, 30 samples",
+     EXTRACTED, 3),
+    ("macro4_bandwidth", "", "-3 dB bandwidth over fc, whole macro",
+     "every code, macro extracted flat", EXTRACTED, 3),
+    ("gain_fc", "", "Current gain at fc", "every code, 30 samples", EXTRACTED, 3),
+    ("attenuation", "", "Attenuation from the peak at fc/2 and 2 fc", "TUNE=3, 30 samples",
+     EXTRACTED, 3),
+    ("thd4", "tune=0", "THD", "20 nA peak at fc, TUNE=0", EXTRACTED, 3),
+    ("idd4", "tune=7", "Supply current", "TUNE=7", EXTRACTED, 3),
+    ("noise4", "tune=3", "Output noise, fc/2 to 2 fc", "TUNE=3, C0 = 47 pF", EXTRACTED, 3),
+    ("startup4", "", "Bias and copies' error 100 us after power-up", "10 us supply ramp",
+     EXTRACTED, 2),
+    ("model_fc", "", "Model fc against the transistors", "worst code", MODEL, 3),
+)
+CONFIGS4 = ("unaband4", "macro4")
+
+# The fourth-order macro's pins: direction and description; the side is read from the drawing
+PINS4 = (
+    ("VDD", "supply", "1.62 to 1.98 V"),
+    ("VSS", "supply", "ground"),
+    ("VMID", "input", "mid-rail reference, VDD/2, from the platform"),
+    ("PIN", "input", "transducer current; held at about 0.45 to 0.64 V with no DC drawn"),
+    ("OUT", "output", "standing current of about 2.3·I0 (2.8 times section 2's 0.8·I0) plus the "
+     "signal, into an nfet diode (W/L = 10/4)"),
+    ("TUNE0", "input", "TUNE code, logic levels (0 or VDD), from the TUNE register"),
+    ("TUNE1", "input", "as TUNE0"),
+    ("TUNE2", "input", "as TUNE0"),
+)
+LABELS = {3: (70, 5), 4: (71, 5)}
+METALS = {3: (70, 20), 4: (71, 20)}
+
+# Why a fourth-order row misses, given only for the rows that do
+WHY4 = {
+    "bandwidth": "spread",
+    "gain_fc": "spread",
+    "attenuation": "spread",
+    "idd4": "supply",
+    "noise4": "noise",
+}
+REASONS4 = {
+    "spread": "{rows} {miss} at the worst mismatch samples. The spread of the two sections' f0 "
+              "ratio with mismatch is wider than these windows hold. It comes from each core's "
+              "own loop mirrors, sinks and copies, and from the input stage's and the link's "
+              "copies, which the sections don't share. The design failure notes give three "
+              "attempts, under \"The stagger's spread with mismatch is wider than its rows\".",
+    "supply": "{rows} {miss} at ff_hot, where I0 at TUNE=7 is highest. Each drawn core draws "
+              "about 11.4·I0 for each I0 of its own bias, and lower section currents raise THD "
+              "and lower the gain at fc. The design failure notes give three attempts, under "
+              "\"Supply at TUNE=7 is 45.8 uA at ff_hot\".",
+    "noise": "{rows} {miss} the stretch limit, which every sign-off run prints without gating "
+             "it. Two single-ended cores in cascade, each with the second-order core's noise, "
+             "can't reach it.",
+}
+
+
+def row_names(rows):
+    """'The row `a`' and 'misses', or 'The rows `a`, `b` and `c`' and 'miss'."""
+    names = [f"`{row}`" for row in rows]
+    if len(names) == 1:
+        return f"The row {names[0]}", "misses"
+    return f"The rows {', '.join(names[:-1])} and {names[-1]}", "miss"
+
+
 LOGIC_ROWS = (
     ("logic_reset", "Unknown outputs after reset", "reset test in Icarus"),
     ("logic_bench", "Failed checks around the model", "RTL in d_cosim drives the model"),
@@ -78,8 +152,8 @@ def read_csv(name):
     return lines[0][2:], lines[1:]
 
 
-def figures():
-    first, lines = read_csv("signoff-figures.csv")
+def figures(name="signoff-figures.csv"):
+    first, lines = read_csv(name)
     table = {}
     for r in csv.DictReader(lines):
         corner, _, condition = r["where"].partition(" ")
@@ -87,13 +161,32 @@ def figures():
     return first, table
 
 
-def limits():
+def limits(names=("unaband.limits.toml", "unaband.toml", "macro.toml")):
     rows = {}
-    for name in ("unaband.limits.toml", "unaband.toml", "macro.toml"):
+    for name in names:
         with open(os.path.join(ROOT, "signoff", name), "rb") as fh:
             for spec in tomllib.load(fh).get("spec", []):
-                rows[spec["name"]] = spec
+                rows[spec["name"]] = dict(spec, config=name.split(".")[0])
     return rows
+
+
+def pending_keys():
+    """The first word of each row of signoff/pending."""
+    path = os.path.join(ROOT, "signoff", "pending")
+    if not os.path.exists(path):
+        raise DatasheetError("signoff/pending is missing")
+    return [line.split()[0] for line in open(path) if line.strip()]
+
+
+def is_pending(keys, config, row):
+    """Whether a row stands on the pending list: under its key NAME:spec:ROW, where NAME and ROW
+    may hold *, or, for a stretch row, under the project's own key stretch-ROW."""
+    for key in keys:
+        parts = key.split(":")
+        if len(parts) == 3 and parts[1] == "spec" and fnmatch.fnmatchcase(config, parts[0]) \
+                and fnmatch.fnmatchcase(row, parts[2]):
+            return True
+    return f"stretch-{row}" in keys
 
 
 def number(x, digits):
@@ -113,7 +206,8 @@ def limit_text(spec):
     return f"at most {hi:g}"
 
 
-def characteristic(table, spec, row, condition, parameter, conditions, source, digits):
+def characteristic(table, spec, row, condition, parameter, conditions, source, digits,
+                   pending=False):
     found = {c: table.get((row, condition, c)) for c in CORNERS}
     present = {c: r for c, r in found.items() if r}
     if not present:
@@ -125,9 +219,9 @@ def characteristic(table, spec, row, condition, parameter, conditions, source, d
     status = "stretch" if spec.get("stretch") else "row"
     met = (spec.get("min") is None or lo >= spec["min"]) and (spec.get("max") is None
                                                               or hi <= spec["max"])
-    result = "met" if met else "missed"
+    result = "met" if met else "missed, open" if pending else "missed"
     return (f"| {parameter} | {conditions} | {number(lo, digits)} | {typ} | {number(hi, digits)} "
-            f"| {unit} | {limit_text(spec)} ({status} `{row}`) | {source} | {result} |")
+            f"| {unit} | {limit_text(spec)} ({status} `{row}`) | {source} | {result} |"), met
 
 
 def codes_table():
@@ -155,8 +249,8 @@ def dynamic_range():
     return first, table
 
 
-def budget_tables():
-    first, lines = read_csv("budget.csv")
+def csv_blocks(lines):
+    """The tables of a budget file, which are separated by blank lines, as lists of rows."""
     blocks, block = [], []
     for line in lines + [""]:
         if line.strip():
@@ -164,24 +258,33 @@ def budget_tables():
         elif block:
             blocks.append(list(csv.DictReader(block)))
             block = []
+    return blocks
+
+
+def span(lo, hi, elsewhere):
+    """A budget's range in percent, or where its mismatch is held instead."""
+    lo, hi = float(lo), float(hi)
+    if math.isnan(lo):
+        return elsewhere
+    places = 2 if max(abs(lo), abs(hi)) < 0.1 else 1
+    if abs(lo - hi) < 0.5 * 10 ** -places:
+        return f"{lo:+.{places}f}"
+    return f"{lo:+.{places}f} to {hi:+.{places}f}"
+
+
+def budget_tables():
+    first, lines = read_csv("budget.csv")
+    blocks = csv_blocks(lines)
     if len(blocks) != 3:
         raise DatasheetError("doc/budget.csv does not hold its three tables")
     sources, corners, sigma = blocks
 
-    def span(lo, hi):
-        lo, hi = float(lo), float(hi)
-        if math.isnan(lo):
-            return "in the rows q and h0"
-        places = 2 if max(abs(lo), abs(hi)) < 0.1 else 1
-        if abs(lo - hi) < 0.5 * 10 ** -places:
-            return f"{lo:+.{places}f}"
-        return f"{lo:+.{places}f} to {hi:+.{places}f}"
-
+    elsewhere = "in the rows q and h0"
     out = ["| source | f0 (%) | Q (%) | H0 (%) |", "|---|---|---|---|"]
     for r in sources:
-        out.append(f"| {r['source']} | {span(r['f0_min_pct'], r['f0_max_pct'])} | "
-                   f"{span(r['q_min_pct'], r['q_max_pct'])} | "
-                   f"{span(r['h0_min_pct'], r['h0_max_pct'])} |")
+        out.append(f"| {r['source']} | {span(r['f0_min_pct'], r['f0_max_pct'], elsewhere)} | "
+                   f"{span(r['q_min_pct'], r['q_max_pct'], elsewhere)} | "
+                   f"{span(r['h0_min_pct'], r['h0_max_pct'], elsewhere)} |")
     out += ["", "| corner | f0 at TUNE=0 (kHz) | f0 at TUNE=7 (kHz) | Q | H0 | f0 drift (%) |",
             "|---|---|---|---|---|---|"]
     for r in corners:
@@ -204,6 +307,7 @@ and flow sensor, on SKY130. Its centre frequency f0 is set from {f0_low:.0f} to 
 the typical corner by a 3-bit TUNE code, and its Q of about 2.5 by the capacitor ratio C2/C1 = 25. It runs from 1.62 to 1.98 V
 and -40 to 85 C on under 25 uA, with no trim. An isolating input stage takes the current of an
 ultrasonic transducer at PIN, and OUT sources the filtered current into the next stage's diode.
+A fourth-order version with a wider, flatter passband, `unaband4`, is described at the end.
 
 ## How it works
 
@@ -360,32 +464,231 @@ The macro (left, `make layout`) places the input stage and the bias in a strip u
 with one wiring channel between them and the VDD and VSS rails along the long edges. The core
 (right) holds both conveyors, the buffer, the output gain and the common-centroid array of C1 and
 C2 with its dummy ring.
+
+## Fourth-order version
+
+The macro `unaband4` is for a transducer whose band is wider than one section's. It cascades two
+sections of the drawn core between the same input stage and bias, and has the same pins as
+`unaband`. Section 1 is tuned to fc·α and section 2 to fc/α, with α = 1.225, the square root of 1.5
+and close to the 1.220 that makes the passband maximally flat at a Q of 2.5. Core 1 runs on IBA, 13
+tenths of I0, and core 2 on IBB, 8 tenths. Both are unit counts of the bias's TUNE mirror, so the
+TUNE code moves both sections together and the stagger stays a ratio of units. The counts lie
+further apart than α² because the input stage's copy sinks a fixed 0.5·I0 from core 1's input, and
+so section 1's f0 grows more slowly with its bias than section 2's. We put the high section first.
+The last section's own second harmonic then lies far up its skirt, and section 1's is filtered by
+section 2 on its way out.
+
+Core 1's OUT sources its standing current, about 2.8 times IBA, with the signal, while core 2's
+IN needs a sink of half its conveyor 2's X sink (0.4·I0), as the input stage gives core 1. The
+link cell `unaband_link` turns the one into the other. It takes OUT1 into an nfet diode and
+sinks from IN2 a copy of the diode's current. Below about fc/10 a slow sink beside the diode
+takes 34 of every 37 parts of OUT1's current, so the copy's DC is a count of core 1's own
+current. Above that the whole signal goes through the diode, and the link passes it with a gain
+of about 1.18.
+
+```
+ PIN ─▶ unaband_input ─▶ IN1 ─ core 1 (IBA, f0 = fc·α) ─▶ OUT1 ─▶ unaband_link ─▶ IN2
+                             ─ core 2 (IBB, f0 = fc/α) ─▶ OUT
+ TUNE0..2 ─▶ unaband_bias ─▶ IBF, IBS (input stage), IBA, IBB (cores), IB1 (link)
+```
+
+### Pins
+
+The macro `unaband4` is {macro4_size}. Its pins lie on its edges, with VDD and VSS as rails the
+full height of the macro. The side and the metal of each pin are read from the drawing.
+
+{pins4}
+
+### Electrical characteristics
+
+Figures come from {figures4_run}. The centre frequency fc is the geometric mean of the -3 dB
+edges. Min, typ, max and the sources are as in the second-order table.
+
+| parameter | conditions | min | typ | max | unit | limit | source | result |
+|---|---|---|---|---|---|---|---|---|
+{characteristics4}
+
+{misses4}
+
+### Error budget of fc and the bandwidth
+
+The fourth-order model's budget is made as the second-order one, with the link as a source of its
+own (make budget). {budget4_mismatch}
+
+{budget4}
+
+Figures from {budget4_run}.
+
+### Curve
+
+![Fourth-order response against one section's](plots/ac4_vs_ac.png)
+
+Current gain of `unaband4` (solid) against that of `unaband`, one section (dashed), at TUNE=3 and
+tt, every leaf extracted. The fourth-order curve comes from the ac4 bench of {figures4_run}, the
+second-order one from the ac bench of {figures_run}. The staggered pair trades gain at fc for a
+flatter top that is wider than one section's, and its skirts fall twice as fast, 40 dB a decade
+on each side against 20.
+
+### Layout
+
+![Fourth-order macro layout](../layout/unaband4.png)
+
+The two cores share one column about a wiring channel, core 1 above it and core 2 below,
+mirrored. Their device rows face each other across the channel and see one gradient, since those
+rows set the match of the two sections' f0. Beside the cores the bias sits under the channel, and
+the link and the input stage over it, turned so that their pads face the channel too.
 """
 
 
-def macro_text():
-    """The macro's size from the recorded area and the drawing's bounding box."""
+def drawing(name):
+    """The top cell of build/layout/<name>.gds."""
     import klayout.db as db
 
-    path = os.path.join(ROOT, "build", "layout", "unaband.gds")
+    path = os.path.join(ROOT, "build", "layout", f"{name}.gds")
     if not os.path.exists(path):
-        raise DatasheetError("build/layout/unaband.gds is missing: run make layout")
+        raise DatasheetError(f"build/layout/{name}.gds is missing: run make layout")
     layout = db.Layout()
     layout.read(path)
-    box = layout.top_cell().dbbox()
+    return layout, layout.top_cell()
+
+
+def macro_text(name="unaband"):
+    """The macro's size from the drawing's bounding box."""
+    _, top = drawing(name)
+    box = top.dbbox()
     return f"{box.width():.1f} um wide and {box.height():.1f} um high ({box.area() / 1e6:.3f} mm²)"
+
+
+def pin_table(name, pins):
+    """The pins' table of a macro, each pin's side and metal read from its label in the drawing:
+    a label on a metal shape the macro's full height is a rail, any other lies on the nearest
+    edge."""
+    import klayout.db as db
+
+    layout, top = drawing(name)
+    box = top.bbox()
+    places = {}
+    for level, label in LABELS.items():
+        metal = db.Region(top.shapes(layout.layer(*METALS[level])))
+        for shape in top.shapes(layout.layer(*label)).each():
+            if not shape.is_text():
+                continue
+            text = shape.text
+            point = db.Point(text.x, text.y)
+            under = [p.bbox() for p in metal.each() if p.bbox().contains(point)]
+            if not under:
+                raise DatasheetError(f"build/layout/{name}.gds: the label {text.string} lies on "
+                                     f"no metal {level}")
+            if any(b.height() >= box.height() for b in under):
+                side = ("left" if point.x - box.left < box.right - point.x else "right") + ", rail"
+            else:
+                side = min((point.x - box.left, "left"), (box.right - point.x, "right"),
+                           (point.y - box.bottom, "bottom"), (box.top - point.y, "top"))[1]
+            places[text.string] = (side, level)
+    missing = [pin for pin, *_ in pins if pin not in places]
+    if missing:
+        raise DatasheetError(f"build/layout/{name}.gds has no label for {', '.join(missing)}")
+    out = ["| pin | side | metal | direction | description |", "|---|---|---|---|---|"]
+    for pin, direction, description in pins:
+        side, level = places[pin]
+        out.append(f"| {pin} | {side} | {level} | {direction} | {description} |")
+    return out
+
+
+def budget4_tables():
+    """The fourth-order budget's tables of doc/budget4.csv, the note lines after its first, and
+    its mismatch figure if it has one."""
+    first, lines = read_csv("budget4.csv")
+    notes = [line[1:].strip() for line in lines if line.startswith("#")]
+    blocks = csv_blocks([line for line in lines if not line.startswith("#")])
+    if len(blocks) not in (2, 3):
+        raise DatasheetError("doc/budget4.csv does not hold its tables of sources and corners")
+    sources, corners = blocks[:2]
+
+    elsewhere = "in the row bandwidth"
+    out = ["| source | fc (%) | bandwidth over fc (%) |", "|---|---|---|"]
+    for r in sources:
+        out.append(f"| {r['source']} | {span(r['fc_min_pct'], r['fc_max_pct'], elsewhere)} | "
+                   f"{span(r['bw_min_pct'], r['bw_max_pct'], elsewhere)} |")
+    out += ["", "| corner | fc at TUNE=0 (kHz) | fc at TUNE=7 (kHz) | bandwidth over fc "
+            "| fc drift (%) |", "|---|---|---|---|---|"]
+    for r in corners:
+        out.append(f"| {r['corner']} | {r['fc_code0_khz_min']} to {r['fc_code0_khz_max']} | "
+                   f"{r['fc_code7_khz_min']} to {r['fc_code7_khz_max']} | "
+                   f"{r['bw_min']} to {r['bw_max']} | {r['fc_drift_pct']} |")
+    worst = None
+    if len(blocks) == 3:
+        worst = max(blocks[2], key=lambda r: float(r["fc_tune3_sigma_over_mean_pct"]))
+    return first, out, notes, worst
+
+
+def misses_text(missed, open_rows):
+    """The paragraphs under the fourth-order table on its missed rows."""
+    if not missed:
+        return "Every row is met."
+    out = []
+    if open_rows:
+        out.append("Every row marked \"missed, open\" stands on the pending list, "
+                   "`signoff/pending`, with its best figure and its reason.")
+    closed = [row for row in missed if row not in open_rows]
+    if closed:
+        rows, miss = row_names(closed)
+        out.append(f"{rows} {miss} without a row on the pending list, so the sign-off of "
+                   "this run fails.")
+    for reason, text in REASONS4.items():
+        rows = [row for row in missed if WHY4.get(row) == reason]
+        if rows:
+            subject, miss = row_names(rows)
+            out.append(text.format(rows=subject, miss=miss))
+            if "bandwidth" in rows and "bandwidth_nominal" not in missed:
+                out[-1] += (" Without mismatch the bandwidth meets its row at every code and "
+                            "corner (`bandwidth_nominal`).")
+    return "\n\n".join(out)
+
+
+def fourth_order():
+    """The fields of the fourth-order section."""
+    figures_run, table = figures("signoff-figures4.csv")
+    specs = limits(tuple(f"{name}.toml" for name in CONFIGS4))
+    keys = pending_keys()
+    lines, missed, open_rows = [], [], []
+    for row, condition, parameter, conditions, source, digits in ROWS4:
+        if row not in specs:
+            raise DatasheetError(f"no limit for {row} in signoff/unaband4.toml or macro4.toml")
+        spec = specs[row]
+        pending = is_pending(keys, spec["config"], row)
+        line, met = characteristic(table, spec, row, condition, parameter, conditions, source,
+                                   digits, pending)
+        lines.append(line)
+        if not met and row not in missed:
+            missed.append(row)
+            if pending:
+                open_rows.append(row)
+    budget_run, budget, notes, worst = budget4_tables()
+    if worst:
+        mismatch = ("Mismatch is three times the largest sigma over mean of fc at TUNE=3 in the "
+                    f"sign-off's row `fc_tune3` ({worst['fc_tune3_sigma_over_mean_pct']} % at "
+                    f"{worst['corner']}).")
+    else:
+        mismatch = " ".join(notes)
+    return dict(figures4_run=figures_run, characteristics4="\n".join(lines),
+                misses4=misses_text(missed, open_rows), budget4="\n".join(budget),
+                budget4_run=budget_run, budget4_mismatch=mismatch,
+                macro4_size=macro_text("unaband4"), pins4="\n".join(pin_table("unaband4", PINS4)))
 
 
 def main():
     try:
         figures_run, table = figures()
         specs = limits()
+        keys = pending_keys()
         characteristics = []
         for row, condition, parameter, conditions, source, digits in ROWS:
             if row not in specs:
                 raise DatasheetError(f"no limit for {row}")
-            characteristics.append(characteristic(table, specs[row], row, condition, parameter,
-                                                  conditions, source, digits))
+            line, _ = characteristic(table, specs[row], row, condition, parameter, conditions,
+                                     source, digits, is_pending(keys, specs[row]["config"], row))
+            characteristics.append(line)
         logic = []
         for row, parameter, conditions in LOGIC_ROWS:
             r = table.get((row, "", "tt"))
@@ -407,6 +710,7 @@ def main():
         temperature = sources["temperature, -40 to 85 C"]
         f0_tt = float(table[("f0_tune3", "", "tt")]["mean"])
         f0_ss = float(table[("f0_tune3", "", "ss_cold")]["mean"])
+        fourth = fourth_order()
     except (DatasheetError, OSError, KeyError, ValueError) as e:
         print(f"datasheet: {e}", file=sys.stderr)
         return 1
@@ -429,7 +733,9 @@ def main():
                        f0_high=max(f0_codes), rc_high=rc_high, f0_ss=f0_ss, f0_tt=f0_tt,
                        f0_ss_pct=(f0_ss / f0_tt - 1) * 100,
                        t_hi=float(temperature["f0_max_pct"]),
-                       t_lo=float(temperature["f0_min_pct"]))
+                       t_lo=float(temperature["f0_min_pct"]),
+                       **dict(fourth, figures4_run=run_name(fourth["figures4_run"]),
+                              budget4_run=run_name(fourth["budget4_run"])))
     with open(OUT, "w") as fh:
         fh.write(text)
     print(f"datasheet: written to {os.path.relpath(OUT, ROOT)}")

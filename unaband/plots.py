@@ -12,7 +12,8 @@ class PlotError(Exception):
 
 
 def read_ac(path):
-    """{code: (frequency, |H|)} from an ac bench's ac.dat, one block a code."""
+    """{code: (frequency, |H|)} from an ac bench's ac.dat (or the ac4 bench's ac4.dat), one block
+    a code."""
     if not os.path.exists(path):
         raise PlotError(f"{path} is missing")
     blocks = {}
@@ -20,9 +21,10 @@ def read_ac(path):
         tok = line.split()
         if not tok or tok[0] == "frequency":
             continue
-        if len(tok) != 4:
-            raise PlotError(f"{path}: unparsed line '{line.strip()}'")
-        f, code, re_h, im_h = (float(x) for x in tok)
+        try:
+            f, code, re_h, im_h = (float(x) for x in tok)
+        except ValueError:
+            raise PlotError(f"{path}: unparsed line '{line.strip()}'") from None
         blocks.setdefault(int(code), []).append((f, abs(complex(re_h, im_h))))
     if sorted(blocks) != list(CODES):
         raise PlotError(f"{path}: codes {sorted(blocks)}, not 0 to 7")
@@ -90,3 +92,33 @@ def draw(run, out):
     fig.savefig(os.path.join(out, "f0_temperature.png"))
     plt.close(fig)
     return ["ac_codes.png", "f0_temperature.png"]
+
+
+def draw4(run, run4, out, code=3):
+    """Writes ac4_vs_ac.png into out: the fourth-order filter's gain at tt beside one
+    second-order section's at the same code, both whole filters on the extracted leaves, from
+    the ac4 bench of run4 and the ac bench of run. Returns its name."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fourth = read_ac(os.path.join(run4, "spec", "ac4", "tt", "ac4.dat"))[code]
+    second = read_ac(os.path.join(run, "spec", "ac", "tt", "ac.dat"))[code]
+    os.makedirs(out, exist_ok=True)
+
+    fig, ax = plt.subplots(figsize=(6.4, 3.8), dpi=100)
+    for (f, h), label, style in ((fourth, "fourth order, unaband4", "-"),
+                                 (second, "second order, unaband", "--")):
+        ax.semilogx(f / 1e3, 20 * np.log10(h), color="C0" if style == "-" else "C1",
+                    linestyle=style, label=label)
+    ax.set_xlim(30, 2000)
+    ax.set_ylim(-40, 0)
+    ax.set_xlabel("frequency (kHz)")
+    ax.set_ylabel("current gain |OUT/Iin| (dB)")
+    ax.set_title(f"tt, 1.8 V, 27 C, TUNE={code}: extracted blocks", fontsize=10)
+    ax.grid(True, which="both", linewidth=0.3)
+    ax.legend(fontsize=8, loc="lower center")
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "ac4_vs_ac.png"))
+    plt.close(fig)
+    return ["ac4_vs_ac.png"]

@@ -461,6 +461,23 @@ runs were plain ngspice decks with ideal I0 sources, in a scratch folder that is
   takes the ratio from there. The worst code is now 2.73 % off at ss_cold, 2.12 % at tt and 2.05 %
   at ff_hot (`signoff run signoff/unaband.toml` of 2026-12-24).
 
+### The fourth-order model's bandwidth fell with the code
+- Failed: with the second order's k, a straight line in the core's bias current, the model
+  `unaband4` gave a bandwidth over fc of 0.583 at TUNE=0 falling to 0.542 at TUNE=7 at tt, where
+  the transistors hold 0.550 to 0.555 (`signoff sim signoff/unaband4.toml model4 --corner
+  tt,ss_cold,ff_hot --schematic`, both run folders measured with `unaband.measure ac4`). The gain
+  at fc went from 0.397 to 0.444 against a flat 0.41.
+- Cause: the cores run at 1.3 and 0.8 I0, so their followers sit at 0.2 to 1.3 uA, beyond the
+  0.25 to 1 uA over which `tb_cccii` measures k. k rises with the current less and less, and the
+  straight line put core 1's f0 too low and core 2's too high at TUNE=7, the reverse at TUNE=0.
+  The two f0 came out 1.52 apart at TUNE=0 and 1.475 at TUNE=7, where the transistors' sections
+  hold 1.49 to 1.50 (a scratch deck with ammeters at the link).
+- Fix: `unaband4` takes k as a logarithm of each core's bias current, fitted on the same bench
+  (within 0.12 % of it at tt and ss_cold, the straight line within 0.6 and 0.8 %). The bandwidth
+  is now flat over the codes, 0.566 to 0.568 at tt against 0.550 to 0.555, and fc is 2.70 / 2.66 /
+  3.30 % off at worst (was 2.55 / 2.89 / 2.68 %). `unaband` keeps its straight line, so its
+  fit and behaviour are unchanged.
+
 ## Benches for the TUNE logic
 
 ### The retuning bench ran for 14 minutes a corner
@@ -471,3 +488,138 @@ runs were plain ngspice decks with ideal I0 sources, in a scratch folder that is
 - Fix: the clock runs in bursts of 40 cycles around the reset release and each load, as a gated
   platform clock would, with the free clock's phase. The run takes 12 s at tt and prints the same
   figures as the free clock's (settle_pct 0, code_err_pct 0.13265).
+
+## Fourth-order filter (unaband4, the link)
+
+Runs here are `signoff sim` on the schematics of the blocks, with scratch decks that wired the top
+level by hand with ammeters between the blocks (not committed; the committed benches are
+`ac4`, `thd4`, `startup4`, `idd4`, `noise4` and `tb_link`). Figures are tt / ss_cold / ff_hot.
+
+### Section 1 ran 6 % fast, and the stagger came out narrow
+- Failed: with the plan's IBA = 0.8 I0 and IBB = 1.2 I0 (8 and 12 tenths of I0), the bandwidth
+  over fc was 0.45 to 0.46 at every code, against 0.566 for ideal sections.
+- Cause: the input stage's copy sinks 0.5 I0 from section 1's IN whatever section 1's bias is, so
+  at 0.8 I0 it is 0.625 of that section's X sink, not half. Conveyor 1 then carries 0.94 I0 where
+  0.84 I0 was meant, and section 1's f0 sits 6 % high (f0 goes as the root of Id1 Id2). The
+  sections' f0 ratio was 1.42, not 1.5.
+- Fix: the counts follow the sections' real currents. Section 1's f0 goes as
+  sqrt((0.546 IBA/I0 + 0.5) x 0.954 IBA/I0), section 2's as IBB/I0, and the link's DC share was
+  counted again from section 1's standing current. IBA = 7 and IBB = 12 tenths gave a bandwidth
+  of 0.55 to 0.57 (before the next note changed the order).
+
+### THD 2.9 % at ss_cold with the section tuned above fc last
+- Failed: in the plan's order (the low section first, the high one behind the link), THD at
+  TUNE=0 was 1.97 / 2.90 / 1.38 % at a gain of 0.44 at fc.
+- Cause: at ss_cold section 1's output carried 1.03 % HD2; the rest came from section 2. The
+  high section is driven at fc, below its f0, and its own second harmonic at 2 fc = 1.63 f0 lies
+  on its skirt, so it leaves that section nearly as large as it is made. The plan's rule that
+  section 2's modulation stays at or below section 1's held (0.43 against 0.50 in units of the
+  input over the bias current) and did not keep the THD section 1's. An inverting link, which
+  flips the sign of section 2's HD2 against section 1's, gave 3.04 %: the two parts were not in
+  phase to begin with.
+- Fix: the order was swapped. Section 1 is the high section (IBA = 1.3 I0) and section 2 the low
+  one (IBB = 0.8 I0), so the last section's own HD2 lands at 2.45 f0, far up its skirt, and
+  section 1's is filtered by section 2 on its way out. THD became 1.25 / 1.66 / 1.01 % at a gain
+  of 0.45, and is 1.32 / 1.90 / 0.95 % at the link's final gain (0.41). Section 2's modulation is
+  now above section 1's; the design review records why the rule was given up.
+
+### A plain copy in the link can't carry both the DC and the gain
+- Failed (by hand analysis, before any link was simulated): section 1's OUT carries 2.8 times its
+  bias (2.83 x 1.3 I0 = 3.7 I0, `g1` in the scratch deck), while section 2's IN needs a sink of
+  0.4 I0. A copy with that DC passes the signal at 0.11, and the gain at fc would be near 0.04. In
+  weak inversion any memoryless current map has (dI/I)out = k (dI/I)in, so a signal gain of 1.3
+  with a DC ratio of 0.11 multiplies section 1's standing-current error by 12 (its sigma is 5 %,
+  so 60 % of the copy's DC).
+- Fix: a split with memory. A slow sink takes 34 of 37 parts of IN's current below about fc/10 and
+  none of the signal above it; the diode keeps 3 parts, the copy sinks 4. The copy's DC is a count
+  of IN's own current, with section 1's 5 % error and no more.
+
+### The link's slow gate took the signal from IN's level
+- Failed: in the first split, the slow gate's resistor (an nfet in weak inversion) had its gate on
+  section 1's OUT, a level shift above IN. The link's gain was 1.21 where 1.5 was counted, and it
+  added HD2.
+- Cause: the resistor's gate capacitance carried 1.4 % of OUT's signal onto the slow gate, and the
+  slow sink, 13 times the diode, turned it into a fifth of the signal.
+- Fix: the resistor's gate comes from the link's own reference, a diode stack on the bias's IB1
+  (unused in unaband4), which is quiet. The gain is 1.19 / 1.18 / 1.17 against 4/3 counted
+  (`signoff sim signoff/link.toml tb_link --schematic`): the slow gate's capacitor ends on that
+  diode stack, a few hundred kOhm, so G still keeps about 1 % of IN's signal. That loss is the
+  same at every code and corner, and was left in the count. Eight resistors in series with a
+  smaller capacitor would cut it to a third, but then the start-up read 61 / 195 % (the chain
+  discharges the gate eight times slower).
+
+### The link's gate node lagged by 40 degrees at 500 kHz
+- Failed: with the core's 2/16 um sink unit for the diode and the copy, the link alone lagged
+  41 degrees at 500 kHz at TUNE=3, tt: its gate node's pole was near 2 fc.
+- Cause: 160 um2 of gate at about 0.15 uA (the diode's share of IN's current).
+- Fix: 1/8 um units, a quarter of the area, which put the pole near 2 MHz.
+
+### The link's slow sink took 500 us to start
+- Failed: with the slow gate's capacitor to VSS, the link's copy was still 2.3 times its final
+  value at 100 us after the supply ramp (`startup4` at tt: settle_pct 733).
+- Cause: the capacitor had to charge to the sink's gate level, 0.6 V, through the resistors alone.
+  Near the end, where the sink just starts to conduct, the loop is linear and slow.
+- Fix: the capacitor sits between the slow gate and IB, which the bias lifts to 1.2 V within
+  microseconds: the gate starts above its level, and the resistors, whose gate drive relative to
+  IN is then a volt, bring it down quickly. settle_pct is 0.077 / 0.64 / 0.002 %. A capacitor on
+  NB (0.6 V) gave a lift too small to help (467 %), and four resistors in series with the
+  capacitor on IB left 4.6 % at ss_cold; three give a corner near fc/10 at TUNE=0 and 0.64 %.
+
+### The stagger's spread with mismatch is wider than its rows
+- Failed: with 30 samples, the bandwidth over fc, the gain at fc and the attenuation leave their
+  rows at the worst samples, most at ss_cold. In `signoff run signoff/unaband4.toml` (every leaf
+  drawn and extracted, the link included) the bandwidth spans 0.395 to 0.657 (98 of 720 values
+  outside 0.47 to 0.66), the gain at fc 0.319 to 0.611 (17 of 720 below 0.35) and the
+  attenuation 14.36 to 19.25 dB (5 of 90 below 15 dB). Without mismatch every code meets all
+  three at every corner (bandwidth 0.545 to 0.556).
+- Cause: the spread of the sections' f0 ratio. On the schematics its sigma is 3.6 % at tt and 4.6
+  to 4.9 % at ss_cold, where the plan counted 2.5 %; the rows' window holds the worst of 30
+  samples only below about 2.9 %. Each core's own loop mirrors, sinks and copies give most of it,
+  and the input stage's copy (into section 1 only) and the link's copy (into section 2 only) add
+  errors that the two sections don't share.
+- Attempt 1: the plan's order, the low section first, on the first link. Bandwidth 0.41 to 0.67
+  at ss_cold with 30 samples (three codes run), and THD 2.9 % (the note above).
+- Attempt 2: the order swapped, the link as built. Bandwidth 0.42 to 0.71 with 30 samples at
+  every corner on the schematics, 0.395 to 0.657 on the extracted leaves.
+- Attempt 3: an inverting link (a scratch cell, not committed) meant to make the two sections'
+  common current error move their f0 together. The stagger's spread was no smaller (0.0659
+  against 0.0649 as built, in the same scratch measure) and the bandwidth spanned 0.41 to 0.73.
+  Raising the link's gain to centre the gain at fc raises THD with it (about 2 % at a gain of
+  0.43 at ss_cold), so the gain window can't be centred either.
+- Fix: none within these blocks. The three rows stand on the pending list with their figures. A
+  core whose f0 spread is about half of today's, or a trim of the stagger, would be needed.
+  Each attempt also has a short record of its own, which the sign-off's out-of-reach rows name
+  ("Stagger spread, attempt 1: the plan's order" and the two after it).
+
+### Supply at TUNE=7 is 45.8 uA at ff_hot
+- Failed: `idd4` reads 34.1 / 24.3 / 45.8 uA at tt / ss_cold / ff_hot, each corner at its own
+  supply and temperature (`signoff run signoff/unaband4.toml`), against 40 uA.
+- Cause: the supply is about 34 I0. Each core draws about 11.4 I0 for each I0 of its own bias
+  current, the bias with its outputs 8.2 I0 and the input stage 2.4 I0 (a scratch deck with one
+  supply a block, ff at 1.98 V and 85 C with the typical resistor, where I0 is 1.13 uA). I0 at
+  TUNE=7 is highest at ff_hot, where R is low and T high: 45.8 uA is 34 times 1.33 uA. The
+  cores' share is fixed by the drawn core: section 1's output of 2.8 IBA is mostly sunk again by
+  the link. Lower section currents lower the supply but
+  raise each section's modulation, and so THD, and lower the gain at fc.
+- Attempts, schematics, without mismatch (`signoff sim signoff/unaband4.toml idd4 ac4 thd4
+  --schematic --samples 0`, a scratch copy with the bias's counts changed):
+  1. IBA and IBB of 12 and 7 tenths: 42.6 uA at ff_hot; THD 1.87 % at ss_cold; the gain at fc
+     0.343 at ss_cold, below 0.35.
+  2. 11 and 7 tenths: 41.0 uA; THD 2.05 % at ss_cold, over 2 %.
+  3. 12 and 7 tenths with the link's reference on half of I0 (IB1 of 5 tenths): 42.0 uA; the
+     gain at fc 0.347 at ss_cold.
+- Fix: none that keeps THD and the gain at fc. The counts stay 13 and 8, and the row stands on
+  the pending list with 45.8 uA.
+  Each attempt also has a short record of its own, which the sign-off's out-of-reach row names
+  ("Supply at TUNE=7, attempt 1: IBA and IBB of 12 and 7 tenths" and the two after it).
+
+### The out-of-reach rows named no records
+- Failed: `signoff run signoff/unaband4.toml` at 743080f ended SIGNOFF FAIL, not OPEN. The spec
+  check stopped on `fc_tune3`, `bandwidth`, `attenuation` and `gain_fc` with "there is no file".
+- Cause: each `out_of_reach` list held the attempts as sentences, where the sign-off wants the
+  paths of three different records. The supply's three attempts also stood on `fc_tune3`, which
+  is met, and not on `idd4`, which misses. The configuration had been checked with `signoff
+  validate` alone, which reads keys and types and runs nothing.
+- Fix: one short record for each attempt in `doc/attempts/`, named by the rows that they cover,
+  the supply's on `idd4`. The same run at 06e493b ended SIGNOFF OPEN with its four missed rows
+  on the pending list.

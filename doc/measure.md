@@ -1,12 +1,12 @@
 # Measurement code: `unaband/measure.py`
 
 Turns the data files a bench writes into figures for the sign-off tool. Only numpy and the
-standard library. Tests: `python3 -m pytest tests` (`tests/test_measure.py`, about 220 cases,
-under 20 s).
+standard library. Tests: `python3 -m pytest tests` (`tests/test_measure.py`, about 300 cases,
+about 20 s).
 
 ## Use
 
-    python3 -m unaband.measure MODE [DIR]        MODE: ac | thd | noise | startup | sweep
+    python3 -m unaband.measure MODE [DIR]        MODE: ac | ac4 | thd | noise | startup | sweep
 
 Run from the project root (a bench's `post = "python3 -m unaband.measure ac"`). DIR defaults to
 `$SIGNOFF_DIR`; neither given is a refusal.
@@ -21,6 +21,7 @@ Run from the project root (a bench's `post = "python3 -m unaband.measure ac"`). 
 
 The same work is importable on arrays, raising `measure.Refused`: `parse_wrdata(text, ncols)`,
 `parse_meta(text, required)`, `measure_bandpass(freq, h)`, `ac_figures(blocks)`,
+`measure_bandpass4(freq, h)`, `ac4_figures(blocks)`,
 `harmonics(t, x, f0, t_start)`, `thd_figures(...)`, `noise_figures(freq, onoise, f0_hz)`,
 `startup_figures(t, currents, i0_nom_a, t_from, t_to, names=None, scales=None)`,
 `measure_dir(mode, dir)`, `main(argv)`. `parse_wrdata(text, None)` takes each block's column
@@ -46,13 +47,14 @@ not a finite number, a missing final newline. Extra names are ignored.
 | mode | files | columns of a row |
 |---|---|---|
 | ac | `ac.dat`: 8 blocks, TUNE codes 0..7 in order | `frequency code hre him` (H = Iout/Iin; e.g. `let code = real(frequency)*0 + 3` and `wrdata ac.dat code h` with h complex) |
+| ac4 | `ac4.dat`: laid out as `ac.dat` (the fourth-order filter) | as ac |
 | thd | `thd.dat` (amp_a), `thd_half.dat` (amp_a/2): one block each; `thd_meta.txt`: `f0_hz amp_a h0 t_start` | `time iout` |
 | noise | `noise.dat`: one block; `noise_meta.txt`: `f0_hz` | `frequency onoise` (A/√Hz; via a 1 Ω CCVS, V/√Hz) |
 | sweep | `thd_sweep.dat`: one block an amplitude, amplitudes rising; `noise.dat`: one block; `sweep_meta.txt`: `f0_hz h0 t_start` | `time amp iout` (thd_sweep.dat), `frequency onoise` (noise.dat) |
 | startup | `startup.dat`: one block; `startup_meta.txt`: `i0_nom_a t_from t_to`, and `scale_NAME` for a current whose nominal is not 1 × I0 | `time NAME1 … NAMEk`, k ≥ 1 currents as the header names them (A, positive) |
 
 A single-block file with two blocks (a rerun appended to a stale file) is refused, as is an
-`ac.dat` with other than 8 blocks.
+`ac.dat` or `ac4.dat` with other than 8 blocks.
 
 ## Definitions
 
@@ -74,6 +76,30 @@ A single-block file with two blocks (a rerun appended to a stale file) is refuse
   or not positive; "no peak inside the sweep": the maximum at either end of the sweep, or no
   point at or below H0/√2 between the peak and an end; "the sweep is too coarse": no grid point
   above H0/√2 (Q above about 4.5 on 10 points a decade). Up to three failing codes are named.
+
+**ac4** (the fourth-order stagger-tuned filter, per code, then all codes): the file is read
+and checked as in **ac**, with the same refusals of its structure.
+- The peak is the maximum of |H| over the sweep. Between grid points, |H| comes from the
+  interpolant of **ac** through five grid points about each interval (the form P(f²)/f⁴ is
+  exact for any bandpass of order four or less, so for two ideal second-order sections).
+  Every interval within 3 dB of the grid's maximum is searched: the interpolant's slope is
+  sampled at 16 steps an interval and each change of sign bisected, so that two peaks in one
+  interval are both seen.
+- fl and fh are the outermost crossings of peak/√2, found as in **ac**. Between them |H| must
+  stay above that level, at the grid points and on the interpolant between them.
+- fc = √(fl·fh) and `bw` = (fh − fl)/fc.
+- `gain_fc` = |H(fc)| from the same five-point interpolant, on the stencil centred nearer fc
+  (at an end of the sweep, the five points there).
+- att_low_db = 20·log10(peak/|H(fc/2)|) and att_high_db = 20·log10(peak/|H(2·fc)|), with |H|
+  found as for `gain_fc`; `att_db` is the lesser of the two, the worse side.
+- Printed: `fc_code0_khz` … `fc_code7_khz`; then for code 0, 1, …, 7 the triple `bw`,
+  `gain_fc`, `att_db` (each name 8 times); then `fc_tune3_khz` = fc(code 3)/1e3,
+  `fc_tune_ratio` = fc(code 7)/fc(code 0), and code 3's `att_low_tune3_db`,
+  `att_high_tune3_db` and `att_tune3_db`.
+- Refused: the maximum at either end of the sweep ("no peak inside the sweep"); |H| below
+  peak/√2 anywhere between fl and fh ("two passbands"); |H| above peak/√2 at the first or last
+  point ("the lower (upper) -3 dB edge is outside the sweep"); fc/2 or 2·fc outside the sweep.
+  Up to three failing codes are named, as in **ac**.
 
 **thd**: for each file, K = the largest whole number of periods 1/f0 that ends at the last time
 point and starts at or after `t_start`; the window is resampled uniformly at 256 points a period
@@ -130,6 +156,9 @@ current) and in memory, printed with ngspice's 9 digits. The command line adds 1
 | same with a weak real pole at 20·f0 | f0, Q, H0 | 1e-6 |
 | "realistic": poles at 10·f0 and 15·f0, a zero at 6·f0, a low corner at f0/8; truth = the definitions on the analytic response | f0, Q, H0 | fine and 1000/decade: 1e-6; coarse: f0 1e-4, Q 1e-3, H0 5e-4 (reached: about 2e-5, 2.2e-4, 1e-4) |
 | Q 4–6 on a coarse grid | f0, Q, H0 | 1e-6, or the refusal "too coarse"; never a wrong figure |
+| fourth-order: two ideal sections of Q 2.5 at fc/α and fc·α, α² = 1.5 and 1.5·(1 ± 0.06 or 0.13), one or two peaks, fc between grid points, on 100 (the bench's sweep) and 10 points a decade; one section alone; Q 2.0 and 3.2 either way round (each side the worse once) | fc, bw, gain_fc | 1e-6 relative (method exact; truth in closed form, or by the definitions on the analytic response for unequal Qs) |
+|  | att_low_db, att_high_db, att_db | 1e-5 dB |
+| same with poles at 10·fc and 15·fc and a low corner at fc/8; truth = the definitions on the analytic response | fc, bw, gain_fc; attenuations | 100 a decade: 1e-6 and 1e-5 dB; 20 a decade: 5e-4 and 0.005 dB |
 | sums of harmonics (e.g. HD2 2 %, HD3 0.5 %; HD2 0.1 %) on non-uniform time grids, a start-up ring before `t_start` | fundamental | 1e-4 relative |
 |  | each HDk, THD | 0.0005 percentage points (grids of 40 points a period or more before jitter); 0.002 points on 20..60 |
 | THD sweep: HD2 in proportion to A (HD3 a tenth of it), 5 to 60 nA; twice the distortion | THD at each A; amp_1pct_na; dr_1pct_db | 0.0005 points; 1e-3 relative (twice the distortion halves it within 2e-3); 0.01 dB |
@@ -141,8 +170,11 @@ current) and in memory, printed with ngspice's 9 digits. The command line adds 1
 
 Each refusal class above is tested. Most are committed cases under `tests/cases/garbled/` (each
 `expect.txt` names the mode and a piece of the message), checked for exit 2, one stderr line and
-an empty stdout. A code that is not an integer, a frequency that is not positive, a sweep too
-coarse for its peak and the refusals of mode sweep are tested on arrays only (mode sweep's
-command line on a temporary folder); zero-byte files, a missing DIR and bad arguments are checked in a temporary
-folder. Tests that fail are never removed: they are listed in `tests/misses.md` and run as
+an empty stdout. The classes of `ac.dat` that the shared parser and structure checks refuse are
+run again as `ac4.dat` in mode ac4, in process, with the same messages. A dip below the -3 dB
+level between two grid points is tested on arrays (sections 1.72 apart each way, a 3.03 dB
+dip, on 10 points a decade), next to a 2.98 dB dip (1.71 apart), which measures. A code that
+is not an integer, a frequency that is not positive, a sweep too coarse for its peak and the
+refusals of mode sweep are tested on arrays only (mode sweep's command line on a temporary
+folder); zero-byte files, a missing DIR and bad arguments are checked in a temporary folder. Tests that fail are never removed: they are listed in `tests/misses.md` and run as
 strict expected failures.

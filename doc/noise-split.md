@@ -1,4 +1,4 @@
-<!-- Written by unaband/noise_split.py (make noise-split) at commit a96ddc8; do not edit -->
+<!-- Written by unaband/noise_split.py (make noise-split) at commit 483790d; do not edit -->
 
 # Output noise by device group
 
@@ -8,18 +8,18 @@ tt,ss_cold,ff_hot --schematic --at c0=2p,47p` on the schematic netlists, C0 = 47
 
 | group | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| input stage | 0.73 (0.43) | 0.49 (0.28) | 1.09 (0.64) |
-| bias | 1.44 (0.11) | 1.03 (0.09) | 1.93 (0.13) |
+| input stage | 0.73 (0.43) | 0.49 (0.29) | 1.10 (0.64) |
+| bias | 1.22 (0.09) | 0.87 (0.07) | 1.65 (0.11) |
 | core sinks | 2.05 (0.28) | 1.37 (0.23) | 2.85 (0.33) |
 | conveyor 2 | 3.36 (1.11) | 2.31 (0.88) | 4.68 (1.40) |
 | conveyor 1 | 0.33 (0.15) | 0.22 (0.11) | 0.46 (0.20) |
 | output chain | 1.67 (0.38) | 1.16 (0.32) | 2.29 (0.46) |
 | buffer and lead zero | 1.22 (0.23) | 0.83 (0.18) | 1.78 (0.29) |
 | bench load and transducer | 0.00 (0.00) | 0.00 (0.00) | 0.00 (0.00) |
-| all, flicker apart | 4.74 (1.32) | 3.26 (1.03) | 6.60 (1.68) |
-| all, C0 = 2 pF | 4.70 | 3.23 | 6.53 |
-| C0 part, sqrt(N(47 pF)² − N(2 pF)²) | 0.62 | 0.39 | 0.98 |
-| f0 at C0 = 47 pF (kHz) | 252.2 | 192.2 | 330.4 |
+| all, flicker apart | 4.68 (1.32) | 3.21 (1.03) | 6.53 (1.68) |
+| all, C0 = 2 pF | 4.64 | 3.18 | 6.45 |
+| C0 part, sqrt(N(47 pF)² − N(2 pF)²) | 0.65 | 0.42 | 1.00 |
+| f0 at C0 = 47 pF (kHz) | 252.1 | 192.2 | 330.3 |
 
 The five largest devices at C0 = 47 pF, nA rms:
 
