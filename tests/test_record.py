@@ -69,7 +69,7 @@ def test_record_writes_both_orders(tmp_path, capsys):
 
 
 def test_record_second_order_as_before(tmp_path, capsys):
-    """The second-order records from the good runs are those that record.py wrote at 743080f,
+    """The second-order records from the good runs are those that record.py at 64d856e writes,
     before it recorded the fourth order (expected/, lines after the first)."""
     assert record.main(arguments(tmp_path)) == 0
     capsys.readouterr()

@@ -614,12 +614,14 @@ level by hand with ammeters between the blocks (not committed; the committed ben
   ("Supply at TUNE=7, attempt 1: IBA and IBB of 12 and 7 tenths" and the two after it).
 
 ### The out-of-reach rows named no records
-- Failed: `signoff run signoff/unaband4.toml` at 743080f ended SIGNOFF FAIL, not OPEN. The spec
-  check stopped on `fc_tune3`, `bandwidth`, `attenuation` and `gain_fc` with "there is no file".
+- Failed: `signoff run signoff/unaband4.toml`, on a commit of this work that did not land (the
+  machine was shut down before it was handed in, and its history was lost), ended SIGNOFF FAIL,
+  not OPEN. The spec check stopped on `fc_tune3`, `bandwidth`, `attenuation` and `gain_fc` with
+  "there is no file".
 - Cause: each `out_of_reach` list held the attempts as sentences, where the sign-off wants the
   paths of three different records. The supply's three attempts also stood on `fc_tune3`, which
   is met, and not on `idd4`, which misses. The configuration had been checked with `signoff
   validate` alone, which reads keys and types and runs nothing.
 - Fix: one short record for each attempt in `doc/attempts/`, named by the rows that they cover,
-  the supply's on `idd4`. The same run at 06e493b ended SIGNOFF OPEN with its four missed rows
-  on the pending list.
+  the supply's on `idd4`. The same run ended SIGNOFF OPEN with its four missed rows on the
+  pending list, and does on the work as it landed (run S4 in the design review).

@@ -9,6 +9,7 @@ of another configuration), `garbled_report`, `garbled_values` (a line of three f
 draw) and `stale_input` (a run made on a file that differs from the work tree's). A missing run is a folder that doesn't exist.
 
 `expected/` holds what `unaband/record.py` writes from `good/`, without the first line, which
-names the date and the commit. The second-order files were written by `unaband/record.py` at
-commit 743080f, before it recorded the fourth-order runs, and the fourth-order one by the
-version that added it.
+names the date and the commit. The second-order files are those that `unaband/record.py` at
+commit 64d856e, before it recorded the fourth-order runs, writes from `good/unaband` and
+`good/macro` (run again on 2026-12-25, byte for byte), and the fourth-order one was written by
+the version that added it.
