@@ -14,7 +14,7 @@ project row or the margin of a binding row is at stake, and *low* otherwise.
 Runs
 ----
 
-Every run named here is at commit 5256c7c (2026-12-24) unless a row names another commit.
+Every run named here is at commit 88319b2 (2026-12-25) unless a row names another commit.
 Unless a row names another run, a figure of the second-order filter comes from ``signoff run
 signoff/unaband.toml`` (run S), with every leaf (core, input stage, bias) drawn and extracted,
 at the corners tt, ss_cold and ff_hot; its table is ``build/signoff/unaband/spec/table.md``. ``make signoff`` ran it after the leaves' and the
@@ -201,11 +201,11 @@ Table
    * - DR-15
      - The noise–THD argument used anchors from another netlist.
      - low
-     - Redone from one commit (5256c7c) in the project's noise notes: N(2 pF)·THD is 6.16 /
+     - Redone from one commit (88319b2) in the project's noise notes: N(2 pF)·THD is 6.16 /
        5.92 / 6.37 nA·%, and even with each corner's own THD margin and supply margin spent on
        r and I0 the noise stays at 2.8 / 2.5 / 3.2 nA. The conclusion stands at every corner:
        the single-ended core can't reach the stretch row; a balanced core is the next step.
-     - Run S (``thd``, ``idd``), run N and the noise split, all at commit 5256c7c. The stretch
+     - Run S (``thd``, ``idd``), run N and the noise split, all at commit 88319b2. The stretch
        row stays on the pending list with 6.52 nA.
    * - DR-16
      - The balanced core's two signal paths can't have equal mirror nodes, so the halves' HD2

@@ -66,7 +66,7 @@ between them. In `unaband4` (`layout/unaband4.py`) the two cores stand in one co
 wiring channel, core 2 mirrored, so that their device rows face each other and see one gradient;
 the bias sits beside the channel below it, and the link and the input stage above it. The sizes
 and pins below are read from `build/layout/unaband.gds` and `build/layout/unaband4.gds` as
-`make layout` drew them at commit 5256c7c, every pin on the macro's edge.
+`make layout` drew them at commit 88319b2, every pin on the macro's edge.
 
 | macro | size | area |
 |---|---|---|
@@ -99,7 +99,7 @@ which the filter serves in its f0 window, stably, and from a clean start, but wi
 
 ### The second-order filter
 
-From `signoff run signoff/unaband.toml` at commit 5256c7c (2026-12-24), with every leaf (core,
+From `signoff run signoff/unaband.toml` at commit 88319b2 (2026-12-25), with every leaf (core,
 input stage and bias) drawn and extracted. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
 -40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R and C low). The verdict is SIGNOFF PASS: 23
 of 23 rows met, with the stretch row for noise printed as missed, and the three faults listed
@@ -153,7 +153,7 @@ the noise by device and show why the stretch row is out of reach for the single-
 
 ### The fourth-order filter
 
-From `signoff run signoff/unaband4.toml` at commit 5256c7c (2026-12-24), with every leaf (the two
+From `signoff run signoff/unaband4.toml` at commit 88319b2 (2026-12-25), with every leaf (the two
 uses of the drawn core, the input stage, the bias and the link) drawn and extracted, at the same
 corners. The verdict is SIGNOFF OPEN: four rows are missed, and each stands on `signoff/pending`
 with its best figure and three attempts, in the design failure notes and in `doc/attempts/`. The

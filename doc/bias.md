@@ -151,7 +151,7 @@ um, in the cell's own frame, as read from the drawing.
 
 ## Results
 The bias's configuration `signoff/bias.toml` was run by `make signoff` (`signoff run
-signoff/bias.toml`) at commit 5256c7c on 24 December 2026, and its report gives the verdict
+signoff/bias.toml`) at commit 88319b2 on 25 December 2026, and its report gives the verdict
 PASS. DRC finds no violation in the kit's KLayout deck or in Magic's full rules.
 LVS matches 45 devices and the 10 ports, in the configuration's port order, and the extraction
 holds 2982 fF of wiring and no resistors. The row `bias_startup` is met at every corner, and the

@@ -87,11 +87,11 @@ core, and the Verilog-A model fitted at the same corner):
 | 6 | 3.571 | 286.8 | 377.3 | 493.6 | 380.2 |
 | 7 | 4.000 | 319.0 | 420.4 | 550.2 | 422.2 |
 
-Figures from signoff run signoff/unaband.toml and signoff/macro.toml of 2026-12-24 at commit e4db09e, verdicts PASS and PASS.
+Figures from signoff run signoff/unaband.toml and signoff/macro.toml of 2026-12-25 at commit 88319b2, verdicts PASS and PASS.
 
 ## Electrical characteristics
 
-Figures come from signoff run signoff/unaband.toml and signoff/macro.toml of 2026-12-24 at commit e4db09e, verdicts PASS and PASS. Typical is the tt corner (1.8 V, 27 C, nominal R and C). Min and
+Figures come from signoff run signoff/unaband.toml and signoff/macro.toml of 2026-12-25 at commit 88319b2, verdicts PASS and PASS. Typical is the tt corner (1.8 V, 27 C, nominal R and C). Min and
 max span tt, ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C),
 and every mismatch sample where the conditions name samples. Source E is the transistors with
 every block extracted from its layout (the whole macro, extracted flat, for its own row), S is a
@@ -164,7 +164,7 @@ mismatch row (3.76 % at ss_cold).
 | ss_cold | 80.42 to 87.85 | 296.5 to 331.4 | 2.525 to 2.525 | 0.4721 to 0.4731 | 6.312 |
 | ff_hot | 151.8 to 167 | 564.9 to 633.9 | 2.576 to 2.576 | 0.4744 to 0.4821 | 6.548 |
 
-Figures from model/budget.py (make budget) on 2026-12-24 at commit dec11df, the Verilog-A model fitted on the schematics.
+Figures from model/budget.py (make budget) on 2026-12-25 at commit 88319b2, the Verilog-A model fitted on the schematics.
 
 The resistor and capacitor corners dominate. At ss_cold both are high, and their shifts add to
 -23 %, close to where the transistors put f0 at TUNE=3 (188.3 kHz against
@@ -178,7 +178,7 @@ shifts and the mismatch together.
 ![AC response at the 8 codes](plots/ac_codes.png)
 
 Current gain at the 8 codes at tt, transistors with the extracted core (solid) and the model
-(dashed), from the model bench of signoff run signoff/unaband.toml and signoff/macro.toml of 2026-12-24 at commit e4db09e, verdicts PASS and PASS. Above about 1 MHz the transistors roll off
+(dashed), from the model bench of signoff run signoff/unaband.toml and signoff/macro.toml of 2026-12-25 at commit 88319b2, verdicts PASS and PASS. Above about 1 MHz the transistors roll off
 faster, through poles that the model leaves out.
 
 ![f0 over temperature](plots/f0_temperature.png)
@@ -212,7 +212,7 @@ fundamental at that amplitude over the noise.
 | dynamic range at 2 % THD | 13.6 | dB |
 | output noise over f0/2 to 2 f0 at TUNE=0 | 2.161 | nA rms |
 
-Figures and the THD curve from 'signoff sim signoff/unaband.toml thd_sweep --corner tt --at tune=0' at commit 483790d, tt (1.8 V, 27 C), the project's netlists as configured; the noise spectrum from 'signoff sim
+Figures and the THD curve from 'signoff sim signoff/unaband.toml thd_sweep --corner tt --at tune=0' at commit 88319b2, tt (1.8 V, 27 C), the project's netlists as configured; the noise spectrum from 'signoff sim
 signoff/unaband.toml noise --corner tt --at tune=3' of the same `make curves`.
 
 ## Layout
@@ -269,7 +269,7 @@ full height of the macro. The side and the metal of each pin are read from the d
 
 ### Electrical characteristics
 
-Figures come from signoff run signoff/unaband4.toml and signoff/macro4.toml of 2026-12-24 at commit e4db09e, verdicts OPEN and PASS. The centre frequency fc is the geometric mean of the -3 dB
+Figures come from signoff run signoff/unaband4.toml and signoff/macro4.toml of 2026-12-25 at commit 88319b2, verdicts OPEN and PASS. The centre frequency fc is the geometric mean of the -3 dB
 edges. Min, typ, max and the sources are as in the second-order table.
 
 | parameter | conditions | min | typ | max | unit | limit | source | result |
@@ -324,15 +324,15 @@ own (make budget). Mismatch is three times the largest sigma over mean of fc at 
 | ss_cold | 80.09 to 88.63 | 294.6 to 325.6 | 0.5473 to 0.5516 | 5.813 |
 | ff_hot | 149.7 to 165.8 | 566.2 to 626.4 | 0.5711 to 0.5732 | 5.801 |
 
-Figures from model/budget.py (make budget) on 2026-12-24 at commit dec11df, the fourth-order Verilog-A model fitted on the schematics.
+Figures from model/budget.py (make budget) on 2026-12-25 at commit 88319b2, the fourth-order Verilog-A model fitted on the schematics.
 
 ### Curve
 
 ![Fourth-order response against one section's](plots/ac4_vs_ac.png)
 
 Current gain of `unaband4` (solid) against that of `unaband`, one section (dashed), at TUNE=3 and
-tt, every leaf extracted. The fourth-order curve comes from the ac4 bench of signoff run signoff/unaband4.toml and signoff/macro4.toml of 2026-12-24 at commit e4db09e, verdicts OPEN and PASS, the
-second-order one from the ac bench of signoff run signoff/unaband.toml and signoff/macro.toml of 2026-12-24 at commit e4db09e, verdicts PASS and PASS. The staggered pair trades gain at fc for a
+tt, every leaf extracted. The fourth-order curve comes from the ac4 bench of signoff run signoff/unaband4.toml and signoff/macro4.toml of 2026-12-25 at commit 88319b2, verdicts OPEN and PASS, the
+second-order one from the ac bench of signoff run signoff/unaband.toml and signoff/macro.toml of 2026-12-25 at commit 88319b2, verdicts PASS and PASS. The staggered pair trades gain at fc for a
 flatter top that is wider than one section's, and its skirts fall twice as fast, 40 dB a decade
 on each side against 20.
 

@@ -1,4 +1,4 @@
-<!-- Written by unaband/noise_split.py (make noise-split) at commit 483790d; do not edit -->
+<!-- Written by unaband/noise_split.py (make noise-split) at commit 88319b2; do not edit -->
 
 # Output noise by device group
 

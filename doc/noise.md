@@ -3,7 +3,7 @@
 The stretch row `noise` asks for at most 2 nA rms of output noise current over f0/2 to 2 f0 at
 TUNE=3. It is missed at every corner. This note gives the split of that noise by device, the part
 that the transducer's C0 adds, and the argument that bounds what the single-ended core can reach.
-Every figure below comes from commit 5256c7c (2026-12-24), from the runs named beside it, unless
+Every figure below comes from commit 88319b2 (2026-12-25), from the runs named beside it, unless
 it names another commit or the design failure notes:
 
 - run S: `signoff run signoff/unaband.toml` (every leaf drawn and extracted), SIGNOFF PASS;
