@@ -48,8 +48,9 @@ pytest:
 # Each drawn leaf first (DRC, LVS and its own row), then the macros as one cell each, then the
 # whole filters on the leaves' extractions.
 # The last line decides: only SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is on
-# signoff/pending, which is printed here.
-signoff:
+# signoff/pending, which is printed here. The leaves' drawings and the TUNE register's Icarus build
+# (which the retuning bench runs) come first, so that it runs by itself on a fresh clone.
+signoff: layout rtl
 	@echo "== signoff/pending (open items)"; cat signoff/pending
 	signoff run signoff/core.toml
 	signoff run signoff/input.toml

@@ -215,10 +215,10 @@ fc, the gain at fc, THD, supply current and output noise. `make layout` draws th
 both macros into `build/layout/` (`unaband_core.gds`, `unaband_input.gds`, `unaband_bias.gds`,
 `unaband_link.gds`, `unaband.gds`, `unaband4.gds`) and renews their pictures in `layout/`; the
 scripts share the kit's layers, the grid and the picture from `layout/kit.py`, and the macros'
-placing and wiring from `layout/macro.py`. `make signoff` runs the eight sign-off configurations
-in turn. `make blocks` runs the block benches at tt, and `make crossings` the block and system
-benches at the corner crossings. `make test` runs the measurement tests, draws every layout,
-builds the TUNE register for Icarus and runs `make signoff`.
+placing and wiring from `layout/macro.py`. `make signoff` draws the layout, builds the TUNE
+register for Icarus and runs the eight sign-off configurations in turn. `make blocks` runs the
+block benches at tt, and `make crossings` the block and system benches at the corner crossings.
+`make test` runs the measurement tests and then `make signoff`.
 
 `make model CORNER=ss` compiles the Verilog-A models `model/unaband.va` with OpenVAF, runs the block
 benches (`tb_bias`, `tb_cccii`, `tb_input`, `tb_buffer`, `tb_link` at every code and the supply

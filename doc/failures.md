@@ -489,6 +489,14 @@ runs were plain ngspice decks with ideal I0 sources, in a scratch folder that is
   platform clock would, with the free clock's phase. The run takes 12 s at tt and prints the same
   figures as the free clock's (settle_pct 0, code_err_pct 0.13265).
 
+### `make signoff` alone ended SIGNOFF FAIL on a tree without the TUNE register's build
+- Failed: `make signoff` run by itself after a fresh `make layout` (commit cca503e, 25 December
+  2026) ended SIGNOFF FAIL for `signoff/unaband.toml`, every other configuration PASS: the
+  retuning bench found no `build/rtl/unaband_tune.vvp`.
+- Cause: only `make test` built the register for Icarus (`make rtl`) before the sign-off; the
+  `signoff` target did not ask for it, nor for the drawings that every configuration reads.
+- Fix: the `signoff` target depends on `layout` and `rtl`, so it runs by itself on a fresh clone.
+
 ## Fourth-order filter (unaband4, the link)
 
 Runs here are `signoff sim` on the schematics of the blocks, with scratch decks that wired the top
