@@ -3,7 +3,7 @@
 import os
 from collections import defaultdict
 
-from kit import HEAD, SD, Drawing, grid, picture
+from kit import HEAD, LABEL, SD, Drawing, grid, picture
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 GDS = os.path.join(HERE, "..", "build", "layout", "unaband_bias.gds")
@@ -499,7 +499,7 @@ for net, x in x_pads.items():
     pads[net] = (x, y_pad)
 for net, (x, y) in pads.items():
     box("met3", x - 1200, y - 1200, x + 1200, y + 1200, net)
-    labels.append(((70, 5), net, x, y))
+    labels.append((LABEL["met3"], net, x, y))
 for net, x in x_straps.items():
     ys = [y_bus[k, net] for k in range(3) if (k, net) in y_bus]
     box("met3", x - 200, min(ys), x + 200, y_pad if net in pads else max(ys), net)

@@ -5,7 +5,7 @@ from collections import defaultdict
 
 import klayout.db as db
 
-from kit import HEAD, MIM_UNIT, Drawing, check_grid, grid, picture
+from kit import HEAD, LABEL, MIM_UNIT, Drawing, check_grid, grid, picture
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 GDS = os.path.join(HERE, "..", "build", "layout", "unaband_core.gds")
@@ -66,12 +66,12 @@ class Channel:
             box("met2", min(xs) - 400, self.y[net] - half, max(xs) + 400, self.y[net] + half)
 
     def label(self, net, text=None):
-        labels.append(((69, 5), text or net, min(self.xs[net]), self.y[net]))
+        labels.append((LABEL["met2"], text or net, min(self.xs[net]), self.y[net]))
 
     def port(self, net, x):
         """The net's track runs on to x at the cell's left edge, where the label sits."""
         self.xs[net].append(x)
-        labels.append(((69, 5), net, x, self.y[net]))
+        labels.append((LABEL["met2"], net, x, self.y[net]))
 
 
 def riser(net, x, channels, y_top=None):

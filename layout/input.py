@@ -5,7 +5,7 @@ from collections import defaultdict
 
 import klayout.db as db
 
-from kit import HEAD, LOW, Drawing, grid, picture
+from kit import HEAD, LABEL, LOW, Drawing, grid, picture
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 GDS = os.path.join(HERE, "..", "build", "layout", "unaband_input.gds")
@@ -116,7 +116,7 @@ def lanes_and_pads(channels, order, pads, taps, x_lane):
         box("met2", xs[net] - 200, y - 200, x_edge - 300, y + 200, net)
         cuts("via2", x_edge - 1700, y - 150, x_edge - 500, y + 150)
         box("met3", x_edge - 2000, y - 1000, x_edge, y + 1000, net)
-        labels.append(((70, 5), net, x_edge - 1000, y))
+        labels.append((LABEL["met3"], net, x_edge - 1000, y))
     for net, x in xs.items():
         box("met1", x - 200, min(ys[net]) - 200, x + 200, max(ys[net]) + 200, net)
 
@@ -241,7 +241,7 @@ x_pin = grid((min(pin.xs["PIN"]) + max(pin.xs["PIN"])) / 2)
 y_pin = pin.y["PIN"]
 cuts("via2", x_pin - 700, y_pin - 150, x_pin + 700, y_pin + 150)
 box("met3", x_pin - 1000, y_pin - 300, x_pin + 1000, y_pin + 1700, "PIN")
-labels.append(((70, 5), "PIN", x_pin, y_pin + 700))
+labels.append((LABEL["met3"], "PIN", x_pin, y_pin + 700))
 
 
 # checks: no two nets closer than their metal's spacing, everything on the 5 nm grid

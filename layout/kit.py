@@ -18,6 +18,8 @@ LAYERS = {
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20), "capm": (89, 44),
 }
+# pin labels: text on a metal's layer, datatype 5
+LABEL = {name: (LAYERS[name][0], 5) for name in ("met1", "met2", "met3", "met4")}
 # cut size and the space between cuts, in nm
 CUTS = {"licon": (170, 170), "mcon": (170, 190), "via1": (150, 170), "via2": (200, 200),
         "via3": (200, 200), "via4": (800, 800)}

@@ -3,7 +3,7 @@
 import os
 from collections import defaultdict
 
-from kit import MIM_UNIT, SD, Drawing, picture
+from kit import LABEL, MIM_UNIT, SD, Drawing, picture
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 GDS = os.path.join(HERE, "..", "build", "layout", "unaband_link.gds")
@@ -151,7 +151,7 @@ for net, x in x_pads.items():
     via2(x, y, net)
     box("met3", x - 200, y, x + 200, y_pad, net)
     box("met3", x - 1200, y_pad - 1200, x + 1200, y_pad + 1200, net)
-    labels.append(((70, 5), net, x, y_pad))
+    labels.append((LABEL["met3"], net, x, y_pad))
 
 # lanes
 x_lanes = {net: array_end + 1500 + k * 1000 for k, net in enumerate(["VSS", "NB", "D", "G", "IN", "OUT", "IB", "VMID"])}

@@ -6,15 +6,15 @@ from collections import defaultdict
 
 import klayout.db as db
 
-from kit import SPACE, check_grid, check_spacing, picture, save
+from kit import CUTS, LABEL as KIT_LABEL, LAYERS, SPACE, check_grid, check_spacing, picture, save
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 BUILD = os.path.join(HERE, "..", "build", "layout")
 
-METAL = {1: (68, 20), 2: (69, 20), 3: (70, 20), 4: (71, 20)}
-LABEL = {1: (68, 5), 2: (69, 5), 3: (70, 5), 4: (71, 5)}
-VIA = {2: (69, 44), 3: (70, 44)}          # via2 joins met2 and met3, via3 met3 and met4
-VIA_SIZE = {2: 200, 3: 200}
+METAL = {n: LAYERS[f"met{n}"] for n in (1, 2, 3, 4)}
+LABEL = {n: KIT_LABEL[f"met{n}"] for n in (1, 2, 3, 4)}
+VIA = {n: LAYERS[f"via{n}"] for n in (2, 3)}          # via2 joins met2 and met3, via3 met3 and met4
+VIA_SIZE = {n: CUTS[f"via{n}"][0] for n in (2, 3)}
 
 # All coordinates in nm, on the 5 nm grid.
 RAIL = 4000                  # VDD and VSS rails on met4 along the long edges
