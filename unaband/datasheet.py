@@ -57,7 +57,7 @@ ROWS = (
      EXTRACTED, 3),
     ("bias_startup", "", "Bias alone, error 100 us after power-up", "", EXTRACTED, 2),
     ("model_f0", "", "Model f0 against the transistors", "worst code", MODEL, 3),
-    ("f0_drift", "", "f0 drift, -40 to 85 C", "worst code, tt", MODEL, 3),
+    ("f0_drift", "", "f0 drift, -40 to 85 C", "worst code, tt, model fitted at 27 C", MODEL, 3),
 )
 
 # the fourth-order version's, in signoff/unaband4.toml and signoff/macro4.toml
@@ -83,11 +83,18 @@ ROWS4 = (
 )
 CONFIGS4 = ("unaband4", "macro4")
 
+# VMID is conveyor 2's follower gate, whose source is the tank node: a source impedance at VMID
+# follows the tank through the gate capacitance and lifts Q and H0. Both pin tables give it.
+VMID = ("mid-rail reference, VDD/2, from the platform. VMID must be held at a low impedance over "
+        "the band, by a buffer or by a divider decoupled to VSS. Every figure here is with an "
+        "ideal VDD/2 source. A divider with no capacitor lifts Q and H0 out of their rows at the "
+        "top codes.")
+
 # The fourth-order macro's pins: direction and description; the side is read from the drawing
 PINS4 = (
     ("VDD", "supply", "1.62 to 1.98 V"),
     ("VSS", "supply", "ground"),
-    ("VMID", "input", "mid-rail reference, VDD/2, from the platform"),
+    ("VMID", "input", VMID),
     ("PIN", "input", "transducer current; held at about 0.45 to 0.64 V with no DC drawn"),
     ("OUT", "output", "standing current of about 2.3·I0 (2.8 times section 2's 0.8·I0) plus the "
      "signal, into an nfet diode (W/L = 10/4)"),
@@ -339,7 +346,7 @@ metal-4 rails the full height of the macro).
 |---|---|---|---|
 | VDD | left, rail | supply | 1.62 to 1.98 V |
 | VSS | right, rail | supply | ground |
-| VMID | left | input | mid-rail reference, VDD/2, from the platform |
+| VMID | left | input | {vmid} |
 | PIN | left | input | transducer current; held at about 0.45 to 0.64 V with no DC drawn |
 | OUT | right | output | standing current of about 3·I0 plus the signal, into an nfet diode (W/L = 10/4) |
 | TUNE0, TUNE1, TUNE2 | bottom | input | TUNE code, logic levels (0 or VDD), from the TUNE register |
@@ -350,12 +357,13 @@ metal-4 rails the full height of the macro).
 |---|---|---|---|---|
 | Supply VDD | 1.62 | 1.8 | 1.98 | V |
 | Temperature | -40 | 27 | 85 | C |
-| Transducer clamped capacitance C0 | | 47 | 1000 | pF |
+| Transducer clamped capacitance C0 (1 nF: below) | | 47 | 1000 | pF |
 | Input signal at f0 | | 20 | | nA peak |
 
 The nominal transducer is a micromachined one with C0 = 47 pF. A bulk piezo with C0 = 1 nF keeps
-f0 in its window, is stable and starts, but the input stage's voltage noise across C0 raises the
-output noise (the project's noise notes give it at 2 pF, 47 pF and 1 nF, with their run).
+f0 in its window, is stable and starts, but C0 takes much of its current, so H0 falls well below
+its row's 0.4, and the output noise rises (the project's noise notes give it at 2 pF, 47 pF and
+1 nF, with their run).
 
 ## TUNE register
 
@@ -381,11 +389,13 @@ Figures from {codes_run}.
 
 ## Electrical characteristics
 
-Figures come from {figures_run}. Typical is the tt corner (1.8 V, 27 C, nominal R and C). Min and
-max span tt, ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C),
-and every mismatch sample where the conditions name samples. Source E is the transistors with
-every block extracted from its layout (the whole macro, extracted flat, for its own row), S is a
-schematic, and M is the Verilog-A model fitted at the corner.
+Figures come from {figures_run}.
+Every row holds at C0 = 47 pF unless its conditions name another C0. Typical is the tt corner
+(1.8 V, 27 C, nominal R and C). Min and max span tt, ss_cold (ss, 1.62 V, -40 C, high R and C)
+and ff_hot (ff, 1.98 V, 85 C, low R and C), and every mismatch sample where the conditions name
+samples. Source E is the transistors with every block extracted from its layout (the whole macro,
+extracted flat, for its own row), S is a schematic, and M is the Verilog-A model fitted at the
+corner.
 
 | parameter | conditions | min | typ | max | unit | limit | source | result |
 |---|---|---|---|---|---|---|---|---|
@@ -406,8 +416,9 @@ The TUNE logic is judged once, with no process corner:
 The budget comes from the Verilog-A model, fitted on the schematics at 27 C (make budget). Each
 source moves one group of fitted parameters from its typical value to its corner's, and the
 table gives the change at the codes' best and worst. Temperature is the typical sweep over -40 to
-85 C, and mismatch is three times the largest sigma over mean of f0 at TUNE=3 in the sign-off's
-mismatch row ({sigma_pct} % at {sigma_corner}).
+85 C. The temperature line is the model's, fitted at 27 C with the followers' k held over
+temperature. The transistors' f0 does not follow it. Mismatch is three times the largest sigma
+over mean of f0 at TUNE=3 in the sign-off's mismatch row ({sigma_pct} % at {sigma_corner}).
 
 {budget}
 
@@ -432,8 +443,8 @@ faster, through poles that the model leaves out.
 
 f0 over temperature at tt from the Verilog-A model fitted at 27 C, from the budget bench of the
 same run. From -40 to 85 C, f0 moves from {t_hi:+.1f} % to {t_lo:+.1f} % of its value at 27 C
-in the budget. It falls because I0/VT does: the bias's I0 grows more slowly than VT, which the
-fit's temperature coefficient takes from the bias bench at -40 and 85 C.
+in the budget. The temperature line is the model's, fitted at 27 C with the followers' k held
+over temperature. The transistors' f0 does not follow it.
 
 ![THD against input amplitude](plots/thd_amplitude.png)
 
@@ -513,7 +524,7 @@ edges. Min, typ, max and the sources are as in the second-order table.
 ### Error budget of fc and the bandwidth
 
 The fourth-order model's budget is made as the second-order one, with the link as a source of its
-own (make budget). {budget4_mismatch}
+own (make budget), and its temperature line too is the model's. {budget4_mismatch}
 
 {budget4}
 
@@ -727,7 +738,7 @@ def main():
                        characteristics="\n".join(characteristics), logic="\n".join(logic),
                        budget="\n".join(budget), budget_run=run_name(budget_run),
                        dynamic="\n".join(dynamic), dynamic_run=run_name(dynamic_run),
-                       macro_size=macro_size,
+                       macro_size=macro_size, vmid=VMID,
                        sigma_pct=worst["f0_tune3_sigma_over_mean_pct"],
                        sigma_corner=worst["corner"], f0_low=min(f0_codes),
                        f0_high=max(f0_codes), rc_high=rc_high, f0_ss=f0_ss, f0_tt=f0_tt,

@@ -53,9 +53,11 @@ Each cell is one hand-written SPICE subcircuit in `cells/`.
 
 TUNE pins take logic levels (0 or VDD). OUT sources a standing current of about 3 I0 (about
 2.3 I0 in `unaband4`) plus the signal into the next stage's nfet diode. VMID (VDD/2) comes from
-outside. The bias's IBA and IBB are 13 and 8 tenths of I0, counts of one unit of the TUNE
-mirror's copy row, so the stagger is a count and follows the code. The second-order macro ties
-them to VDD, where those pfet copies carry no current.
+outside. VMID must be held at a low impedance over the band, by a buffer or by a divider
+decoupled to VSS. Every figure here is with an ideal VDD/2 source. A divider with no capacitor
+lifts Q and H0 out of their rows at the top codes. The bias's IBA and IBB are 13 and 8 tenths of
+I0, counts of one unit of the TUNE mirror's copy row, so the stagger is a count and follows the
+code. The second-order macro ties them to VDD, where those pfet copies carry no current.
 
 ## Macros
 
@@ -91,9 +93,11 @@ the stage's loop bandwidth, and 20 nA is the whole signal. The layouts are in
 
 Every bench drives PIN from the transducer's equivalent circuit: an ideal current source with no
 DC, in parallel with the clamped capacitance C0 and 100 MOhm. The nominal transducer is a
-micromachined one with C0 = 47 pF. Rows at 1 nF (and 2 nF for start-up) stand for a bulk piezo,
-which the filter serves in its f0 window, stably, and from a clean start, but with more noise:
-5.7 to 10.7 nA against 3.2 to 6.5 nA at 47 pF (the noise table under Results).
+micromachined one with C0 = 47 pF, at which every row holds unless it names another C0. Rows
+at 1 nF (and 2 nF for start-up) stand for a bulk piezo. With C0 = 1 nF the filter keeps f0 in
+its window, is stable and starts, but C0 takes much of the transducer's current, so H0 falls
+well below its row's 0.4, and the output noise rises: 5.7 to 10.7 nA against 3.2 to 6.5 nA at
+47 pF (the noise table under Results).
 
 ## Results
 

@@ -40,7 +40,7 @@ metal-4 rails the full height of the macro).
 |---|---|---|---|
 | VDD | left, rail | supply | 1.62 to 1.98 V |
 | VSS | right, rail | supply | ground |
-| VMID | left | input | mid-rail reference, VDD/2, from the platform |
+| VMID | left | input | mid-rail reference, VDD/2, from the platform. VMID must be held at a low impedance over the band, by a buffer or by a divider decoupled to VSS. Every figure here is with an ideal VDD/2 source. A divider with no capacitor lifts Q and H0 out of their rows at the top codes. |
 | PIN | left | input | transducer current; held at about 0.45 to 0.64 V with no DC drawn |
 | OUT | right | output | standing current of about 3·I0 plus the signal, into an nfet diode (W/L = 10/4) |
 | TUNE0, TUNE1, TUNE2 | bottom | input | TUNE code, logic levels (0 or VDD), from the TUNE register |
@@ -51,12 +51,13 @@ metal-4 rails the full height of the macro).
 |---|---|---|---|---|
 | Supply VDD | 1.62 | 1.8 | 1.98 | V |
 | Temperature | -40 | 27 | 85 | C |
-| Transducer clamped capacitance C0 | | 47 | 1000 | pF |
+| Transducer clamped capacitance C0 (1 nF: below) | | 47 | 1000 | pF |
 | Input signal at f0 | | 20 | | nA peak |
 
 The nominal transducer is a micromachined one with C0 = 47 pF. A bulk piezo with C0 = 1 nF keeps
-f0 in its window, is stable and starts, but the input stage's voltage noise across C0 raises the
-output noise (the project's noise notes give it at 2 pF, 47 pF and 1 nF, with their run).
+f0 in its window, is stable and starts, but C0 takes much of its current, so H0 falls well below
+its row's 0.4, and the output noise rises (the project's noise notes give it at 2 pF, 47 pF and
+1 nF, with their run).
 
 ## TUNE register
 
@@ -91,11 +92,13 @@ Figures from signoff run signoff/unaband.toml and signoff/macro.toml of 2026-12-
 
 ## Electrical characteristics
 
-Figures come from signoff run signoff/unaband.toml and signoff/macro.toml of 2026-12-25 at commit 88319b2, verdicts PASS and PASS. Typical is the tt corner (1.8 V, 27 C, nominal R and C). Min and
-max span tt, ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C),
-and every mismatch sample where the conditions name samples. Source E is the transistors with
-every block extracted from its layout (the whole macro, extracted flat, for its own row), S is a
-schematic, and M is the Verilog-A model fitted at the corner.
+Figures come from signoff run signoff/unaband.toml and signoff/macro.toml of 2026-12-25 at commit 88319b2, verdicts PASS and PASS.
+Every row holds at C0 = 47 pF unless its conditions name another C0. Typical is the tt corner
+(1.8 V, 27 C, nominal R and C). Min and max span tt, ss_cold (ss, 1.62 V, -40 C, high R and C)
+and ff_hot (ff, 1.98 V, 85 C, low R and C), and every mismatch sample where the conditions name
+samples. Source E is the transistors with every block extracted from its layout (the whole macro,
+extracted flat, for its own row), S is a schematic, and M is the Verilog-A model fitted at the
+corner.
 
 | parameter | conditions | min | typ | max | unit | limit | source | result |
 |---|---|---|---|---|---|---|---|---|
@@ -120,7 +123,7 @@ schematic, and M is the Verilog-A model fitted at the corner.
 | Input stage DC copy over I0 | TUNE=0, 30 samples | 0.468 | 0.502 | 0.521 |  | 0.45 to 0.55 (row `input_copy`) | E | met |
 | Bias alone, error 100 us after power-up |  | 2.7e-06 | 4.7e-06 | 1.2e-04 | % | at most 5 (row `bias_startup`) | E | met |
 | Model f0 against the transistors | worst code | 1.38 | 1.38 | 1.67 | % | at most 5 (row `model_f0`) | M | met |
-| f0 drift, -40 to 85 C | worst code, tt | 6.29 | 6.29 | 6.29 | % | at most 10 (stretch `f0_drift`) | M | met |
+| f0 drift, -40 to 85 C | worst code, tt, model fitted at 27 C | 6.29 | 6.29 | 6.29 | % | at most 10 (stretch `f0_drift`) | M | met |
 
 The output noise is a stretch row and is missed. It is printed by every sign-off run without
 gating it. The project's noise notes split it by device and explain why the single-ended core
@@ -140,8 +143,9 @@ The TUNE logic is judged once, with no process corner:
 The budget comes from the Verilog-A model, fitted on the schematics at 27 C (make budget). Each
 source moves one group of fitted parameters from its typical value to its corner's, and the
 table gives the change at the codes' best and worst. Temperature is the typical sweep over -40 to
-85 C, and mismatch is three times the largest sigma over mean of f0 at TUNE=3 in the sign-off's
-mismatch row (3.76 % at ss_cold).
+85 C. The temperature line is the model's, fitted at 27 C with the followers' k held over
+temperature. The transistors' f0 does not follow it. Mismatch is three times the largest sigma
+over mean of f0 at TUNE=3 in the sign-off's mismatch row (3.76 % at ss_cold).
 
 | source | f0 (%) | Q (%) | H0 (%) |
 |---|---|---|---|
@@ -185,8 +189,8 @@ faster, through poles that the model leaves out.
 
 f0 over temperature at tt from the Verilog-A model fitted at 27 C, from the budget bench of the
 same run. From -40 to 85 C, f0 moves from +6.3 % to -4.9 % of its value at 27 C
-in the budget. It falls because I0/VT does: the bias's I0 grows more slowly than VT, which the
-fit's temperature coefficient takes from the bias bench at -40 and 85 C.
+in the budget. The temperature line is the model's, fitted at 27 C with the followers' k held
+over temperature. The transistors' f0 does not follow it.
 
 ![THD against input amplitude](plots/thd_amplitude.png)
 
@@ -260,7 +264,7 @@ full height of the macro. The side and the metal of each pin are read from the d
 |---|---|---|---|---|
 | VDD | left, rail | 4 | supply | 1.62 to 1.98 V |
 | VSS | right, rail | 4 | supply | ground |
-| VMID | left | 3 | input | mid-rail reference, VDD/2, from the platform |
+| VMID | left | 3 | input | mid-rail reference, VDD/2, from the platform. VMID must be held at a low impedance over the band, by a buffer or by a divider decoupled to VSS. Every figure here is with an ideal VDD/2 source. A divider with no capacitor lifts Q and H0 out of their rows at the top codes. |
 | PIN | right | 3 | input | transducer current; held at about 0.45 to 0.64 V with no DC drawn |
 | OUT | right | 3 | output | standing current of about 2.3·I0 (2.8 times section 2's 0.8·I0) plus the signal, into an nfet diode (W/L = 10/4) |
 | TUNE0 | bottom | 3 | input | TUNE code, logic levels (0 or VDD), from the TUNE register |
@@ -299,7 +303,7 @@ The row `noise4` misses the stretch limit, which every sign-off run prints witho
 ### Error budget of fc and the bandwidth
 
 The fourth-order model's budget is made as the second-order one, with the link as a source of its
-own (make budget). Mismatch is three times the largest sigma over mean of fc at TUNE=3 in the sign-off's row `fc_tune3` (2.56 % at ss_cold).
+own (make budget), and its temperature line too is the model's. Mismatch is three times the largest sigma over mean of fc at TUNE=3 in the sign-off's row `fc_tune3` (2.56 % at ss_cold).
 
 | source | fc (%) | bandwidth over fc (%) |
 |---|---|---|
