@@ -357,7 +357,7 @@ metal-4 rails the full height of the macro).
 |---|---|---|---|---|
 | Supply VDD | 1.62 | 1.8 | 1.98 | V |
 | Temperature | -40 | 27 | 85 | C |
-| Transducer clamped capacitance C0 (1 nF: below) | | 47 | 1000 | pF |
+| Transducer clamped capacitance C0 (at 1 nF, see below) | | 47 | 1000 | pF |
 | Input signal at f0 | | 20 | | nA peak |
 
 The nominal transducer is a micromachined one with C0 = 47 pF. A bulk piezo with C0 = 1 nF keeps
@@ -443,8 +443,8 @@ faster, through poles that the model leaves out.
 
 f0 over temperature at tt from the Verilog-A model fitted at 27 C, from the budget bench of the
 same run. From -40 to 85 C, f0 moves from {t_hi:+.1f} % to {t_lo:+.1f} % of its value at 27 C
-in the budget. The temperature line is the model's, fitted at 27 C with the followers' k held
-over temperature. The transistors' f0 does not follow it.
+in the budget. The model holds the followers' k over temperature, and the transistors' f0 does
+not follow this line.
 
 ![THD against input amplitude](plots/thd_amplitude.png)
 

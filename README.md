@@ -53,11 +53,11 @@ Each cell is one hand-written SPICE subcircuit in `cells/`.
 
 TUNE pins take logic levels (0 or VDD). OUT sources a standing current of about 3 I0 (about
 2.3 I0 in `unaband4`) plus the signal into the next stage's nfet diode. VMID (VDD/2) comes from
-outside. VMID must be held at a low impedance over the band, by a buffer or by a divider
-decoupled to VSS. Every figure here is with an ideal VDD/2 source. A divider with no capacitor
-lifts Q and H0 out of their rows at the top codes. The bias's IBA and IBB are 13 and 8 tenths of
-I0, counts of one unit of the TUNE mirror's copy row, so the stagger is a count and follows the
-code. The second-order macro ties them to VDD, where those pfet copies carry no current.
+outside and must be held at a low impedance over the band, by a buffer or by a divider decoupled
+to VSS. Every figure here is with an ideal VDD/2 source. A divider with no capacitor lifts Q and
+H0 out of their rows at the top codes. The bias's IBA and IBB are 13 and 8 tenths of I0, counts
+of one unit of the TUNE mirror's copy row, so the stagger is a count and follows the code. The
+second-order macro ties them to VDD, where those pfet copies carry no current.
 
 ## Macros
 
