@@ -514,8 +514,8 @@ for net in ("TUNE0", "TUNE1", "TUNE2"):
     x, y = pads[net]
     box("met3", x - 200, y, x + 200, cb.track(net), net)
 
-# checks: every wire has its net, no two nets come closer than the layer's spacing, and every
-# corner is on the grid
+# checks: every wire has its net, no two nets come closer than the layer's spacing, every corner
+# is on the grid, and the npc surrounds each contact on poly
 draw.check()
 
 # output

@@ -5,7 +5,7 @@ from collections import defaultdict
 
 import klayout.db as db
 
-from kit import HEAD, LABEL, MIM_UNIT, Drawing, check_grid, grid, picture
+from kit import HEAD, LABEL, MIM_UNIT, Drawing, check_grid, check_npc, grid, picture
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 GDS = os.path.join(HERE, "..", "build", "layout", "unaband_core.gds")
@@ -332,6 +332,7 @@ for channel in channels:
 
 # output
 check_grid(shapes)
+check_npc(shapes)
 cell = draw.write(GDS, "unaband_core")
 
 # picture, marked as made here

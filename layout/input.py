@@ -244,7 +244,8 @@ box("met3", x_pin - 1000, y_pin - 300, x_pin + 1000, y_pin + 1700, "PIN")
 labels.append((LABEL["met3"], "PIN", x_pin, y_pin + 700))
 
 
-# checks: no two nets closer than their metal's spacing, everything on the 5 nm grid
+# checks: no two nets closer than their metal's spacing, everything on the 5 nm grid, the npc
+# round each contact on poly
 draw.check()
 
 # output, turned so that PIN's side is the left edge, with the origin at the lower left

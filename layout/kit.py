@@ -1,5 +1,5 @@
 """What the layout scripts share: the kit's layers and cut sizes, the 5 nm grid, a drawing with
-its devices (Drawing, Mos), the nets' spacing and grid checks and the picture of a drawn cell."""
+its devices (Drawing, Mos), the nets' spacing, grid and npc checks and the picture of a drawn cell."""
 
 import os
 import struct
@@ -31,6 +31,7 @@ SD, OPEN = 330, 300            # contacted and bare source/drain lengths
 ENDCAP, HEAD = 130, 350        # poly past the diffusion; gate contact row from the diffusion edge
 LOW = 1050                     # a second gate contact row, below the first
 MIM_UNIT = 23200               # the MIM capacitor unit, 1.09 pF
+NPC_LICON = 100                # npc round a contact on poly (licon.15)
 
 
 def save(layout, gds):
@@ -87,6 +88,15 @@ def check_grid(shapes):
                 for point in polygon.each_point_hull() if point.x % 5 or point.y % 5]
     if off_grid:
         raise SystemExit(f"off the 5 nm grid: {sorted(set(off_grid))}")
+
+
+def check_npc(shapes):
+    """Stop if a licon on poly is not inside the npc by NPC_LICON all round (the kit's licon.15,
+    which the sign-off's DRC deck does not hold outside the core area)."""
+    poly_licon = shapes["licon"] & shapes["poly"]
+    short = poly_licon.sized(NPC_LICON) - shapes["npc"].merged()
+    if not short.is_empty():
+        raise SystemExit(f"npc less than {NPC_LICON} nm round a poly contact at {short.bbox()}")
 
 
 def picture(gds, png, width, height, script):
@@ -172,9 +182,10 @@ class Drawing:
         return runs
 
     def check(self):
-        """Stop on nets too close or a corner off the grid."""
+        """Stop on nets too close, a corner off the grid or a poly contact short of npc."""
         check_spacing(self.wires)
         check_grid(self.shapes)
+        check_npc(self.shapes)
 
     def write(self, gds, name, trans=None):
         """The cell into gds, each layer merged, the implants' narrow gaps filled, and moved by
@@ -225,8 +236,12 @@ class Mos:
         for x0, x1, net, side in self.gates:
             head = self.head(side)
             box("poly", x0, min(head - 165, self.y0 - ENDCAP), x1, max(head + 165, self.y1 + ENDCAP))
+            contacts = cut_array("licon", x0 + 80, head - 85, x1 - 80, head + 85)
             cuts("licon", x0 + 80, head - 85, x1 - 80, head + 85)
-            box("npc", x0 - 20, head - 185, x1 + 20, head + 185)
+            # npc 20 nm past the poly, and NPC_LICON round the contacts: under 330 nm a gate's
+            # one contact sits nearer its edges than 80 nm, so the npc reaches past the 20 nm
+            box("npc", min(x0 - 20, contacts[0][0] - NPC_LICON), head - 185,
+                max(x1 + 20, contacts[-1][2] + NPC_LICON), head + 185)
 
     def head(self, side):
         return {"top": self.top_head, "bottom": self.bottom_head, "low": self.y0 - LOW}[side]

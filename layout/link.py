@@ -211,8 +211,8 @@ box("met4", x, y_arm - 250, x_g, y_arm + 250)
 for channel in array_channels + [top, pads_channel]:
     channel.finish()
 
-# checks: every wire has its net, no two nets come closer than the layer's spacing, and every
-# corner is on the grid
+# checks: every wire has its net, no two nets come closer than the layer's spacing, every corner
+# is on the grid, and the npc surrounds each contact on poly
 draw.check()
 
 # output

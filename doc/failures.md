@@ -262,6 +262,16 @@ runs were plain ngspice decks with ideal I0 sources, in a scratch folder that is
   through (the note "More booster current made the loop ring" above: 31 % overshoot with 4/16 um
   units). The row holds with 11 % margin.
 
+### Layout: npc short of the booster's gate contacts
+- Failed: the kit's licon.15 (npc round a contact on poly, at least 0.1 um) with 0.085 um at the
+  two gate contacts of the booster XM3, in `unaband_input` and so in both macros. The sign-off's
+  DRC passed: its KLayout deck holds an npc enclosure of poly contacts only inside the core area.
+- Cause: the drawn MOS put the npc 20 nm past each side of the poly. XM3's gates are 0.3 um long, so
+  their one 0.17 um contact sits 65 nm from the poly's edges, 85 nm from the npc's.
+- Fix: the npc also reaches 0.1 um past the outer contacts, and each drawing stops if a contact on
+  poly lacks it. Only XM3's gate heads changed; the kit's KLayout deck with its front-end rules
+  on finds no licon.15 in the input stage or in either macro.
+
 ## Layout (layout/core.py)
 
 ### LVS: the cascode stacks and IB1 came apart
