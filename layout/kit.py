@@ -237,7 +237,8 @@ class Mos:
             head = self.head(side)
             box("poly", x0, min(head - 165, self.y0 - ENDCAP), x1, max(head + 165, self.y1 + ENDCAP))
             contacts = cut_array("licon", x0 + 80, head - 85, x1 - 80, head + 85)
-            cuts("licon", x0 + 80, head - 85, x1 - 80, head + 85)
+            for corners in contacts:
+                box("licon", *corners)
             # npc 20 nm past the poly, and NPC_LICON round the contacts: under 330 nm a gate's
             # one contact sits nearer its edges than 80 nm, so the npc reaches past the 20 nm
             box("npc", min(x0 - 20, contacts[0][0] - NPC_LICON), head - 185,
